@@ -1,0 +1,13 @@
+* divide: ratio, output swing and supply current
+
+.include fixture.spice
+
+.tran 0.25p 1.7n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(outp) v(outn) v(inp) v(inn) i(vcc) i(viref)
+.endc
+.end

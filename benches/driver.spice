@@ -1,0 +1,30 @@
+* CML driver with a 100 ohm differential source
+
+* Two pairs share the 50 ohm loads with crossed collectors. Their tails split a fixed 5 mA,
+* so the open-circuit swing is (ione - itwo) x 100 ohm = vin_pp while every device keeps its
+* current and speed, and the crossed pair cancels the base-collector feed-through.
+.subckt driver outp outn vdrv vee vin_pp=0.2 fin=56g
+.param itotal=5m
+.param ione={(itotal + vin_pp/100)/2}
+.param itwo={(itotal - vin_pp/100)/2}
+
+* ideal loads
+rloadp vdrv outp 50
+rloadn vdrv outn 50
+
+* input sine, on at 10 ps
+vcommon common vee 2.6
+vsine sine vee dc 0 sin(0 0.6 {fin} 10p)
+esinep gatep common sine vee 0.5
+esinen gaten common sine vee -0.5
+
+* straight pair
+xq1 outn gatep tailone vee npn13G2 Nx=2
+xq2 outp gaten tailone vee npn13G2 Nx=2
+* crossed pair
+xq3 outp gatep tailtwo vee npn13G2 Nx=2
+xq4 outn gaten tailtwo vee npn13G2 Nx=2
+
+itailone tailone vee {ione}
+itailtwo tailtwo vee {itwo}
+.ends driver

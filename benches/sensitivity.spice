@@ -1,0 +1,26 @@
+* sensitivity step: divider at fin {fin} Hz with vin_pp {vin_pp} V
+
+.include "{header}"
+.include "{netlist}"
+.include "{benches}/fixture.spice"
+.param fin={fin} vin_pp={vin_pp}
+
+* circuit temperature for the thermal voltage
+btemperature temperature 0 v = temper
+rtemperature temperature 0 1meg
+
+.tran 0.25p 1.7n
+
+.control
+op
+let thermal_voltage = 8.617333e-5 * (v(temperature) + 273.15)
+let current_one = @q.xdut.xloop.xmixer.xq1.qnpn13g2[ic]
+let current_two = @q.xdut.xloop.xmixer.xq2.qnpn13g2[ic]
+let input_offset = thermal_voltage * ln(current_one / current_two)
+print input_offset
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(outp) v(outn) v(inp) v(inn) i(vcc) i(viref)
+.endc
+.end

@@ -1,0 +1,13 @@
+* startup: output cycles from input turn-on to 90% of final swing
+
+.include fixture.spice
+
+.tran 0.25p 3n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(outp) v(outn) v(inp) v(inn) i(vcc) i(viref)
+.endc
+.end

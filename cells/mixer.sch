@@ -1,0 +1,162 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {0.50 V drop, sets gain} -317.5 -332.5 0 0 0.2 0.2 {}
+T {Nx=2, 0.74 mA each} -337.5 -152.5 0 0 0.2 0.2 {}
+T {200 fF, LO coupling} -655 -165 0 1 0.2 0.2 {}
+T {0.4 GHz corner with CLOP} -497.5 -122.5 0 0 0.2 0.2 {}
+T {Nx=3, 1.5 mA each} -237.5 67.5 0 0 0.2 0.2 {}
+T {200 fF, RF coupling} -655 55 0 1 0.2 0.2 {}
+T {0.4 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}
+T {3.0 mA, 15x QREF} 2.5 197.5 0 0 0.2 0.2 {}
+T {0.13 V degeneration} 22.5 305 0 0 0.2 0.2 {}
+T {wire loads, estimated} -620 210 0 0 0.2 0.2 {}
+N -780 -460 -340 -460 {}
+N -340 -460 0 -460 {}
+N 0 -460 720 -460 {}
+N -780 360 -600 360 {}
+N -600 360 -510 360 {}
+N -510 360 -420 360 {}
+N -420 360 -330 360 {}
+N -330 360 0 360 {}
+N 0 360 280 360 {}
+N 280 360 370 360 {}
+N 370 360 460 360 {}
+N 460 360 550 360 {}
+N 550 360 720 360 {}
+N -340 -460 -340 -390 {}
+N 0 -460 0 -400 {}
+N -340 -330 -340 -300 {}
+N 0 -340 0 -260 {}
+N -340 -300 340 -300 {}
+N 340 -300 780 -300 {}
+N -340 -210 -340 -300 {}
+N 340 -210 340 -300 {}
+N -140 -260 0 -260 {}
+N 0 -260 100 -260 {}
+N 100 -260 140 -260 {}
+N -140 -210 -140 -260 {}
+N 140 -210 140 -260 {}
+N -340 -180 -240 -180 {}
+N -240 -180 -140 -180 {}
+N 140 -180 240 -180 {}
+N 240 -180 340 -180 {}
+N -340 -150 -340 -90 {}
+N -340 -90 -280 -90 {}
+N -280 -90 -240 -90 {}
+N -240 -90 -140 -90 {}
+N -140 -90 -140 -150 {}
+N 140 -150 140 -90 {}
+N 140 -90 240 -90 {}
+N 240 -90 300 -90 {}
+N 300 -90 340 -90 {}
+N 340 -90 340 -150 {}
+N -740 -240 -640 -240 {}
+N -640 -180 -520 -180 {}
+N -520 -180 -420 -180 {}
+N -420 -180 -380 -180 {}
+N 640 -240 680 -240 {}
+N 640 -180 520 -180 {}
+N 520 -180 460 -180 {}
+N 460 -180 380 -180 {}
+N -240 -90 -240 10 {}
+N 240 -90 240 10 {}
+N -240 40 -170 40 {}
+N 240 40 170 40 {}
+N -740 -20 -640 -20 {}
+N 640 -20 680 -20 {}
+N -640 40 -520 40 {}
+N -520 40 -340 40 {}
+N -340 40 -280 40 {}
+N 640 40 520 40 {}
+N 520 40 400 40 {}
+N 400 40 280 40 {}
+N -240 70 -240 110 {}
+N -240 110 -100 110 {}
+N -100 110 0 110 {}
+N 0 110 240 110 {}
+N 240 110 240 70 {}
+N 0 140 0 110 {}
+N 0 170 70 170 {}
+N 0 200 0 220 {}
+N 0 220 0 240 {}
+N 0 300 0 360 {}
+N -600 310 -600 360 {}
+N -510 310 -510 360 {}
+N -420 310 -420 360 {}
+N -330 310 -330 360 {}
+N 280 310 280 360 {}
+N 370 310 370 360 {}
+N 460 310 460 360 {}
+N 550 310 550 360 {}
+C {devices/iopin.sym} -780 -460 0 1 {name=p1 lab=vcc}
+C {devices/iopin.sym} -780 360 0 1 {name=p2 lab=vee}
+C {sg13g2_pr/rppd.sym} -340 -360 0 0 {name=RLP w=2u l=2.9u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -370 0 0 {name=RLN w=2u l=2.9u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} -360 -180 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -120 -180 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 120 -180 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 360 -180 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/opin.sym} 780 -300 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} 780 -260 0 0 {name=p4 lab=outn}
+C {devices/lab_wire.sym} 100 -260 0 0 {name=l5 lab=outn}
+C {devices/lab_wire.sym} -240 -180 0 0 {name=l6 lab=vee}
+C {devices/lab_wire.sym} 240 -180 0 0 {name=l7 lab=vee}
+C {devices/lab_wire.sym} -280 -90 0 0 {name=l8 lab=ea}
+C {devices/lab_wire.sym} 300 -90 0 0 {name=l9 lab=eb}
+C {devices/lab_pin.sym} -100 -180 0 1 {name=l10 lab=qn}
+C {devices/lab_pin.sym} 100 -180 0 0 {name=l11 lab=qp}
+C {sg13g2_pr/cap_cmim.sym} -640 -210 0 0 {name=CLOP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {devices/ipin.sym} -740 -240 0 0 {name=p12 lab=lop}
+C {devices/lab_wire.sym} -420 -180 0 0 {name=l13 lab=qp}
+C {sg13g2_pr/rppd.sym} -520 -150 0 0 {name=RQP w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -520 -120 0 0 {name=l14 lab=vcm_lo}
+C {sg13g2_pr/cap_cmim.sym} 640 -210 0 1 {name=CLON model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -240 0 1 {name=l15 lab=lon}
+C {devices/lab_wire.sym} 460 -180 0 0 {name=l16 lab=qn}
+C {sg13g2_pr/rppd.sym} 520 -150 0 1 {name=RQN w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 520 -120 0 1 {name=l17 lab=vcm_lo}
+C {sg13g2_pr/npn13G2.sym} -260 40 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 260 40 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
+C {devices/lab_pin.sym} -170 40 0 1 {name=l18 lab=vee}
+C {devices/lab_pin.sym} 170 40 0 0 {name=l19 lab=vee}
+C {sg13g2_pr/cap_cmim.sym} -640 10 0 0 {name=CINP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 10 0 1 {name=CINN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {devices/ipin.sym} -740 -20 0 0 {name=p20 lab=inp}
+C {devices/ipin.sym} -740 20 0 0 {name=p21 lab=inn}
+C {devices/ipin.sym} -740 -200 0 0 {name=p22 lab=lon}
+C {devices/ipin.sym} -740 100 0 0 {name=p23 lab=vbn}
+C {devices/ipin.sym} -740 140 0 0 {name=p24 lab=vcm_in}
+C {devices/ipin.sym} -740 180 0 0 {name=p25 lab=vcm_lo}
+C {devices/lab_pin.sym} 680 -20 0 1 {name=l26 lab=inn}
+C {devices/lab_wire.sym} -340 40 0 0 {name=l27 lab=bp}
+C {devices/lab_wire.sym} 400 40 0 0 {name=l28 lab=bn}
+C {sg13g2_pr/rppd.sym} -520 70 0 0 {name=RBP w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 70 0 1 {name=RBN w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -520 100 0 0 {name=l29 lab=vcm_in}
+C {devices/lab_pin.sym} 520 100 0 1 {name=l30 lab=vcm_in}
+C {sg13g2_pr/npn13G2.sym} -20 170 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_wire.sym} -100 110 0 0 {name=l31 lab=tail}
+C {devices/lab_pin.sym} -40 170 0 0 {name=l32 lab=vbn}
+C {devices/lab_pin.sym} 70 170 0 1 {name=l33 lab=vee}
+C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=RET w=8u l=1.1u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 220 0 0 {name=l34 lab=te}
+C {sg13g2_pr/cap_cpara.sym} -600 280 0 0 {name=W1 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} -600 250 0 0 {name=l35 lab=outp}
+C {sg13g2_pr/cap_cpara.sym} -510 280 0 0 {name=W3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -510 250 0 0 {name=l36 lab=ea}
+C {sg13g2_pr/cap_cpara.sym} -420 280 0 0 {name=W5 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} -420 250 0 0 {name=l37 lab=qp}
+C {sg13g2_pr/cap_cpara.sym} -330 280 0 0 {name=W7 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} -330 250 0 0 {name=l38 lab=bp}
+C {sg13g2_pr/cap_cpara.sym} 280 280 0 0 {name=W2 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l39 lab=outn}
+C {sg13g2_pr/cap_cpara.sym} 370 280 0 0 {name=W4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 370 250 0 0 {name=l40 lab=eb}
+C {sg13g2_pr/cap_cpara.sym} 460 280 0 0 {name=W6 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 460 250 0 0 {name=l41 lab=qn}
+C {sg13g2_pr/cap_cpara.sym} 550 280 0 0 {name=W8 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 550 250 0 0 {name=l42 lab=bn}

@@ -1,0 +1,1 @@
+"""Measurements, search and stress checks of the espmiller divide-by-two."""

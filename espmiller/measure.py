@@ -1,0 +1,212 @@
+"""Transient measurements of the divider's output, input pins and supply."""
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+
+FLAT_MV = 5.0
+HYSTERESIS = 0.1
+LOCAL_PERIODS = 2
+MIN_SAMPLES_PER_PERIOD = 8
+SETTLED_PERIODS = 5
+SETTLED_SPREAD = 0.1
+MIN_STARTUP_PERIODS = 10
+
+# ngspice's own wording, matched case-insensitively anywhere in a line.
+LOG_FAILURES = (
+    "transient op started",
+    "transient op finished successfully",
+    "transient op failed",
+    "source stepping failed",
+    "operating point could not be simulated",
+    "timestep too small",
+    "doanalyses: iteration limit",
+    "simulation(s) aborted",
+    "simulation interrupted",
+)
+
+
+class MeasurementError(Exception):
+    """A figure that cannot be measured from what the run left."""
+
+
+class NoOutput(MeasurementError):
+    """The signal does not toggle: flat, or too few crossings."""
+
+
+def _series(time, values, name):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise MeasurementError(f"{name}: {values.shape} samples against {time.shape} time points")
+    if time.size < 2:
+        raise MeasurementError(f"{name}: {time.size} samples, at least 2 needed")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise MeasurementError(f"{name}: the record holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{name}: time runs backwards, so the record holds more than one run")
+    return time, values
+
+
+def _positive(frequency, name):
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasurementError(f"{name} must be a positive frequency, not {frequency!r}")
+    return float(frequency)
+
+
+def _window(time, start, stop):
+    tolerance = 1e-9 * (time[-1] - time[0])
+    if not stop > start:
+        raise MeasurementError(f"empty window from {start:.6g} s to {stop:.6g} s")
+    if start < time[0] - tolerance or stop > time[-1] + tolerance:
+        raise MeasurementError(
+            f"window {start:.6g} s to {stop:.6g} s reaches outside the record, {time[0]:.6g} s to {time[-1]:.6g} s")
+    return max(start, time[0]), min(stop, time[-1])
+
+
+def pin_swing_mvpp(time, values, start, stop):
+    """Peak-to-peak in mV between start and stop."""
+    time, values = _series(time, values, "signal")
+    start, stop = _window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 * MIN_SAMPLES_PER_PERIOD:
+        raise MeasurementError(f"{np.count_nonzero(inside)} samples from {start:.6g} s to {stop:.6g} s: too coarse")
+
+    swing = 1e3 * np.ptp(values[inside])
+    if swing < FLAT_MV:
+        raise NoOutput(f"flat signal: {swing:.3g} mVpp from {start:.6g} s to {stop:.6g} s")
+    return swing
+
+
+def swing_mvpp(time, differential, fout, cycles=10):
+    """Peak-to-peak in mV over the last cycles output periods."""
+    time, differential = _series(time, differential, "output")
+    fout = _positive(fout, "fout")
+    start = time[-1] - cycles / fout
+    if start < time[0] - 1e-9 * (time[-1] - time[0]):
+        raise MeasurementError(f"{cycles} output periods ({cycles / fout:.6g} s) are longer than the record")
+
+    samples = np.count_nonzero(time >= start)
+    if samples < MIN_SAMPLES_PER_PERIOD * cycles:
+        raise MeasurementError(f"{samples} samples over {cycles} output periods: too coarse for a peak")
+    return pin_swing_mvpp(time, differential, start, time[-1])
+
+
+def average(time, values, start, stop):
+    """Time-weighted mean between start and stop, trapezoidal."""
+    time, values = _series(time, values, "signal")
+    start, stop = _window(time, start, stop)
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(points)) / (stop - start))
+
+
+def rising_crossings(time, differential, fin):
+    """Rising zero crossings, linearly interpolated, with hysteresis against ripple at fin."""
+    time, differential = _series(time, differential, "output")
+    fin = _positive(fin, "fin")
+
+    # local peak-to-peak, bins of one input period
+    bins = np.floor((time - time[0]) * fin).astype(np.int64)
+    high = np.full(bins[-1] + 1, -np.inf)
+    low = np.full(bins[-1] + 1, np.inf)
+    np.maximum.at(high, bins, differential)
+    np.minimum.at(low, bins, differential)
+    width = 2 * LOCAL_PERIODS + 1
+    high = sliding_window_view(np.pad(high, LOCAL_PERIODS, constant_values=-np.inf), width).max(axis=1)
+    low = sliding_window_view(np.pad(low, LOCAL_PERIODS, constant_values=np.inf), width).min(axis=1)
+    spread = (high - low)[bins]
+
+    # Where the output is locally flat, nothing may arm or fire.
+    threshold = np.where(spread >= 1e-3 * FLAT_MV, HYSTERESIS * spread, np.inf)
+    level = (differential > threshold).astype(np.int8) - (differential < -threshold).astype(np.int8)
+    marked = np.flatnonzero(level)
+    states = level[marked]
+    fired = marked[1:][(states[:-1] < 0) & (states[1:] > 0)]
+
+    # last sign change before each firing sample
+    changes = np.flatnonzero((differential[:-1] <= 0) & (differential[1:] > 0))
+    before = changes[np.searchsorted(changes, fired) - 1]
+    below, above = differential[before], differential[before + 1]
+    return time[before] + (time[before + 1] - time[before]) * (-below) / (above - below)
+
+
+def ratio(time, differential, fin, cycles=16):
+    """Mean output period over the last cycles periods, in input periods."""
+    time, differential = _series(time, differential, "output")
+    fin = _positive(fin, "fin")
+    swing = 1e3 * np.ptp(differential)
+    if swing < FLAT_MV:
+        raise NoOutput(f"flat output: {swing:.3g} mVpp over the whole record")
+
+    crossings = rising_crossings(time, differential, fin)
+    if crossings.size < cycles + 1:
+        raise NoOutput(f"{crossings.size} rising output crossings, {cycles + 1} needed")
+    used = crossings[-(cycles + 1):]
+    period = (used[-1] - used[0]) / cycles
+
+    # Crossings long before the end belong to an output that has since stopped.
+    if time[-1] - used[-1] > 2 * period:
+        raise NoOutput(f"the output stops toggling at {used[-1]:.6g} s, {time[-1]:.6g} s is the end of the record")
+    return period * fin
+
+
+def envelope(time, differential, fout, start):
+    """Peak-to-peak of each whole output period from start on, in V."""
+    time, differential = _series(time, differential, "output")
+    fout = _positive(fout, "fout")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start:.6g} s lies outside the record, {time[0]:.6g} s to {time[-1]:.6g} s")
+
+    count = int(np.floor((time[-1] - start) * fout * (1 + 1e-9)))
+    if count < 1:
+        return np.empty(0)
+    edges = np.searchsorted(time, start + np.arange(count + 1) / fout)
+    if np.any(np.diff(edges) < MIN_SAMPLES_PER_PERIOD):
+        raise MeasurementError(f"fewer than {MIN_SAMPLES_PER_PERIOD} samples in an output period: too coarse")
+
+    head = differential[:edges[-1]]
+    return np.maximum.reduceat(head, edges[:-1]) - np.minimum.reduceat(head, edges[:-1])
+
+
+def cycles_to_90pct(time, differential, fout, turn_on):
+    """Output cycles, a float interpolated between period midpoints, until the envelope stays at 90% of final."""
+    swings = envelope(time, differential, fout, turn_on)
+    if swings.size < MIN_STARTUP_PERIODS:
+        raise MeasurementError(f"{swings.size} output periods after turn-on, {MIN_STARTUP_PERIODS} needed")
+    settled = swings[-SETTLED_PERIODS:]
+    final = settled.mean()
+    if 1e3 * final < FLAT_MV:
+        raise NoOutput(f"flat output: final swing {1e3 * final:.3g} mVpp")
+    if np.any(np.abs(settled - final) > SETTLED_SPREAD * final):
+        raise MeasurementError(f"the envelope has not settled: its last {SETTLED_PERIODS} periods span "
+                               f"{1e3 * settled.min():.4g} to {1e3 * settled.max():.4g} mVpp")
+
+    target = 0.9 * final
+    below = np.flatnonzero(swings < target)
+    if not below.size:
+        # above target from the first period on; the envelope counts as zero at turn-on
+        return float(0.5 * target / swings[0])
+    # each period's swing sits at its midpoint
+    last = below[-1]
+    return float(last + 0.5 + (target - swings[last]) / (swings[last + 1] - swings[last]))
+
+
+def check_log(text):
+    """Fail a run whose ngspice log shows a fallback operating point or an aborted analysis."""
+    if not text or not text.strip():
+        raise MeasurementError("the ngspice log is empty")
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        lowered = line.lower()
+        for failure in LOG_FAILURES:
+            if failure in lowered:
+                raise MeasurementError(f"ngspice log line {number}: {line.strip()}")
+
+        # ngspice tries dynamic, then true gmin stepping, then source stepping; a later
+        # homotopy that completes still gives a true DC solution
+        if "gmin stepping failed" in lowered:
+            rest = "\n".join(lines[number:]).lower()
+            if "gmin stepping completed" not in rest:
+                raise MeasurementError(f"ngspice log line {number}: {line.strip()}, and no later gmin stepping completed")

@@ -1,0 +1,142 @@
+"""Figures of the divide and startup decks from their wrdata table."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from espmiller.measure import (MeasurementError, NoOutput, average, check_log, cycles_to_90pct, pin_swing_mvpp, ratio,
+                               swing_mvpp)
+from espmiller.waveform import column, read_table
+
+# wrdata columns
+TIME = "time"
+OUTP = "v(outp)"
+OUTN = "v(outn)"
+INP = "v(inp)"
+INN = "v(inn)"
+# Both sources feed the macro from their + terminal, so ngspice reports them negative.
+SUPPLY = "i(vcc)"
+REFERENCE = "i(viref)"
+
+WAVE_FILE = "wave.txt"
+LOG_FILE = "run.log"
+TURN_ON = 10e-12
+RATIO_CYCLES = 16
+WINDOW_CYCLES = 10
+# A source that feeds the macro may read this far positive from rounding.
+CURRENT_TOLERANCE = 1e-9
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?(hz)?")
+
+
+def spice_number(text):
+    """A number written as in SPICE: 56g, 5.6e10, 28meg."""
+    match = NUMBER.fullmatch(str(text).strip().lower())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def input_frequency():
+    """The input frequency from SIGNOFF_FIN, in Hz."""
+    text = os.environ.get("SIGNOFF_FIN")
+    if not text:
+        raise MeasurementError("SIGNOFF_FIN is not set")
+    fin = spice_number(text)
+    if fin <= 0:
+        raise MeasurementError(f"SIGNOFF_FIN = {text} is not a positive frequency")
+    return fin
+
+
+def signoff_folder():
+    text = os.environ.get("SIGNOFF_DIR")
+    if not text:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(text)
+
+
+def read_log(path):
+    """A run's log, checked for a fallback operating point or an aborted analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    check_log(text)
+    return text
+
+
+def output(table, source=WAVE_FILE):
+    """Time and v(outp) - v(outn)."""
+    return column(table, TIME, source), column(table, OUTP, source) - column(table, OUTN, source)
+
+
+def undivided(function, *arguments):
+    """A figure, or nan where the output does not toggle.
+
+    A divider that does not divide has failed what was measured, and nan fails its row; a missing
+    or garbled record is still an error."""
+    try:
+        return function(*arguments)
+    except NoOutput as error:
+        print(f"# no output: {error}")
+        return math.nan
+
+
+def output_figures(table, fin, source=WAVE_FILE):
+    """ratio over the last 16 output cycles and swing over the last 10."""
+    time, differential = output(table, source)
+    return {
+        "ratio": undivided(ratio, time, differential, fin, RATIO_CYCLES),
+        "swing_mvpp": undivided(swing_mvpp, time, differential, fin / 2, WINDOW_CYCLES),
+    }
+
+
+def divide_figures(table, fin, source=WAVE_FILE):
+    figures = output_figures(table, fin, source)
+    time = column(table, TIME, source)
+    stop = time[-1]
+    start = stop - WINDOW_CYCLES * 2 / fin
+
+    currents = []
+    for name in (SUPPLY, REFERENCE):
+        current = average(time, column(table, name, source), start, stop)
+        if current > CURRENT_TOLERANCE:
+            raise MeasurementError(f"{name} averages {current:+.4g} A: a source feeding the macro reads negative")
+        currents.append(current)
+    figures["icc_ma"] = -1e3 * sum(currents)
+
+    pins = column(table, INP, source) - column(table, INN, source)
+    figures["vin_pin_mvpp"] = pin_swing_mvpp(time, pins, start, stop)
+    return figures
+
+
+def startup_figures(table, fin, source=WAVE_FILE):
+    time, differential = output(table, source)
+    return {"cycles_to_90pct": undivided(cycles_to_90pct, time, differential, fin / 2, TURN_ON)}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    benches = {"divide": divide_figures, "startup": startup_figures}
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m espmiller.post divide|startup", file=sys.stderr)
+        return 1
+
+    try:
+        folder = signoff_folder()
+        read_log(folder / LOG_FILE)
+        figures = benches[argv[0]](read_table(folder / WAVE_FILE), input_frequency(), str(folder / WAVE_FILE))
+    except MeasurementError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+"""Minimum input amplitude at SIGNOFF_FIN, by bisection over ngspice runs of a deck template."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from espmiller.measure import MeasurementError, NoOutput, check_log, pin_swing_mvpp, ratio, swing_mvpp
+from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_frequency, output,
+                            signoff_folder, spice_number)
+from espmiller.search import SearchError, bisect, passes
+from espmiller.waveform import column, read_table
+
+PLACEHOLDERS = ("{header}", "{netlist}", "{fin}", "{vin_pp}")
+DECK = "deck.sp"
+OFFSET = re.compile(r"^\s*input_offset\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def fill(template, header, netlist, fin, vin_mvpp, benches=None):
+    """One step's deck: {header} and {netlist} take the files' paths (for .include), {fin} Hz, {vin_pp} V,
+    and {benches} the template's own folder."""
+    missing = [name for name in PLACEHOLDERS if name not in template]
+    if missing:
+        raise MeasurementError(f"the deck template lacks {', '.join(missing)}")
+    values = {"{header}": str(header), "{netlist}": str(netlist), "{fin}": f"{fin:.9g}", "{vin_pp}": f"{vin_mvpp / 1e3:.9g}"}
+    if benches is not None:
+        values["{benches}"] = str(benches)
+    for name, value in values.items():
+        template = template.replace(name, value)
+    return template
+
+
+def _input_file(variable):
+    text = os.environ.get(variable)
+    if not text:
+        raise MeasurementError(f"{variable} is not set")
+    path = Path(text).resolve()
+    if not path.is_file():
+        raise MeasurementError(f"{variable} = {text}: no such file")
+    return path
+
+
+def _measured(function, *arguments):
+    """A figure, or nan where the output does not toggle."""
+    try:
+        return function(*arguments)
+    except NoOutput:
+        return math.nan
+
+
+class Steps:
+    """One ngspice run per call, each in its own folder stepN; tells whether the divider divides."""
+
+    def __init__(self, template, folder, header, netlist, fin, benches=None):
+        self.template = template
+        self.benches = benches
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.fin = fin
+        self.count = 0
+
+    def __call__(self, vin_mvpp):
+        self.count += 1
+        place = self.folder / f"step{self.count}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / DECK).write_text(fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches))
+
+        with open(place / LOG_FILE, "w") as log:
+            done = subprocess.run(["ngspice", "-b", DECK], cwd=place, stdin=subprocess.DEVNULL, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise MeasurementError(f"ngspice exited with code {done.returncode}; see {place / LOG_FILE}")
+        check_log((place / LOG_FILE).read_text(errors="replace"))
+
+        table = read_table(place / WAVE_FILE)
+        time, differential = output(table, str(place / WAVE_FILE))
+        divided = _measured(ratio, time, differential, self.fin, RATIO_CYCLES)
+        swing = _measured(swing_mvpp, time, differential, self.fin / 2, WINDOW_CYCLES)
+        verdict = passes(divided, swing)
+
+        # The driver's open-circuit swing is vin_pp, and pins that see more would flatter a passing step.
+        # A failing step stands whatever the pins saw, since a louder input only makes it safer.
+        window = WINDOW_CYCLES * 2 / self.fin
+        pins = pin_swing_mvpp(time, column(table, INP) - column(table, INN), time[-1] - window, time[-1])
+        if verdict and pins > vin_mvpp:
+            raise SearchError(f"step {self.count} passed with the pins at {pins:.4g} mVpp, more than vin_pp = {vin_mvpp:.4g} mVpp")
+        print(f"# step {self.count} vin={vin_mvpp:.4g} pins={pins:.4g} ratio={divided:.5g} swing={swing:.4g} {'pass' if verdict else 'fail'}",
+              flush=True)
+        return verdict
+
+
+def input_offset(log):
+    """The last 'input_offset = volts' the deck printed into a log, or None."""
+    found = OFFSET.findall(Path(log).read_text(errors="replace"))
+    return spice_number(found[-1]) if found else None
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m espmiller.sensitivity TEMPLATE", file=sys.stderr)
+        return 1
+
+    try:
+        template = Path(argv[0])
+        if not template.is_file():
+            raise MeasurementError(f"{template}: no such deck template")
+        folder = signoff_folder()
+        steps = Steps(template.read_text(), folder, _input_file("SIGNOFF_HEADER"), _input_file("SIGNOFF_NETLIST"),
+                      input_frequency(), template.resolve().parent)
+        result = bisect(steps)
+        offset = input_offset(folder / "step1" / LOG_FILE)
+    except (MeasurementError, SearchError, OSError) as error:
+        print(f"sensitivity: {error}", file=sys.stderr)
+        return 1
+
+    print(f"min_input_mvpp = {result.min_input_mvpp:.6g}")
+    # A deck that prints no input_offset gets no input_offset_mv line.
+    if offset is not None:
+        print(f"input_offset_mv = {1e3 * offset:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

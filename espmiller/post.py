@@ -120,15 +120,18 @@ def startup_figures(table, fin, source=WAVE_FILE):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"divide": divide_figures, "startup": startup_figures}
+    benches = {"divide": divide_figures, "startup": startup_figures, "log": None}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m espmiller.post divide|startup", file=sys.stderr)
+        print("usage: python3 -m espmiller.post divide|startup|log", file=sys.stderr)
         return 1
 
+    # log: the deck prints its own figures, and only its operating point is checked here
     try:
         folder = signoff_folder()
         read_log(folder / LOG_FILE)
-        figures = benches[argv[0]](read_table(folder / WAVE_FILE), input_frequency(), str(folder / WAVE_FILE))
+        figures = {}
+        if benches[argv[0]]:
+            figures = benches[argv[0]](read_table(folder / WAVE_FILE), input_frequency(), str(folder / WAVE_FILE))
     except MeasurementError as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -208,3 +208,11 @@ def test_divide_on_a_table_written_by_ngspice(tmp_path, cases, monkeypatch, caps
     # 3.3 V over 165 ohm plus 1 V over 5 kohm
     assert figures["icc_ma"] == pytest.approx(20.2, rel=1e-4)
     assert figures["vin_pin_mvpp"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_log_only(folder, cases, monkeypatch, capsys):
+    code, figures, _ = run(folder, monkeypatch, capsys, "log")
+    assert code == 0 and not figures
+    shutil.copy(cases / "log_transient_op.log", folder / post.LOG_FILE)
+    code, figures, error = run(folder, monkeypatch, capsys, "log")
+    assert code == 1 and "stepping failed" in error.lower()

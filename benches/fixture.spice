@@ -19,4 +19,4 @@ xload outp outn vccload 0 load
 
 * A symmetric loop has nothing to grow from, and transient devices are silent. The TIA outputs
 * are held 1 mV apart at the operating point; C_lo carries the step to the quad when released.
-.ic v(xdut.xloop.tiap)={vdd-0.25+0.5m} v(xdut.xloop.tian)={vdd-0.25-0.5m}
+.ic v(xdut.xloop.tiap)={vdd-0.35+0.5m} v(xdut.xloop.tian)={vdd-0.35-0.5m}

@@ -360,10 +360,17 @@ Runs recorded
    * - Run
      - Result
    * - ``startup`` at tt with the 1 mV seed, 0.1 mV and none
-     - 2.3, 3.0 and 9.0 output cycles: the count moves with the seed
+     - 2.3, 3.0 and 8.3 output cycles: the count moves with the seed
    * - ``startup`` at slow_cold
      - 2.3 cycles, and the log has no gmin, source-stepping or transient fallback line
    * - ``stress`` at fast_hot, 3.465 V and slow_cold, 3.135 V
      - in the breakdown table above
+   * - ``stress`` at 400 mVpp, tt, fast_hot and slow_cold, 3.465 V
+     - VCE 1.40 V at most (second follower, slow_cold), VBC 0.26 V at most
+   * - CPU time of one run at tt, one thread
+     - ``divide`` 5.5 s, ``startup`` 11.8 s, ``stress`` 7.4 s, ``tia_loop`` 0.9 s, one search
+       of eight steps 43 s
    * - ``signoff run`` on 8 cores
-     - 4 minutes wall, 30 CPU-minutes; the 2-core time is not measured yet
+     - 4 minutes wall, 30 CPU-minutes, of which the 25 searches take about three quarters
+   * - ``signoff run`` on 2 cores (taskset -c 0,1)
+     - 14.3 minutes wall, 27.8 CPU-minutes, against 120 minutes for the whole of CI

@@ -35,7 +35,7 @@ it. "Open" marks a case whose covering run is not yet part of CI.
      - rppd sinks on every follower, diode loads on the second follower and the buffer. The
        followers still reached 1.56 V at slow_cold, 3.465 V, so each follower collector now
        also has an rsil of about 0.18 V drop.
-     - ``stress``; the 400 mVpp design-time run is open.
+     - ``stress``; at 400 mVpp the worst follower is at 1.40 V (design-time run).
    * - R4
      - TIA tail over 1.6 V, or forward-biased when cold with a series diode.
      - serious
@@ -64,7 +64,7 @@ it. "Open" marks a case whose covering run is not yet part of CI.
      - serious
      - The search is two ends plus six halvings, eight runs of 1.7 ns. The fault aims at the
        typical divide row.
-     - CI wall time, recorded in the design report.
+     - ``signoff run`` took 14.3 minutes on 2 cores (design report).
    * - R9
      - An input-pair offset raises the threshold beyond the margin left.
      - serious

@@ -314,7 +314,7 @@ Results
    * - minimum input at 56 GHz
      - 150 mVpp
      - 84 mVpp
-     - 87 (fast_hot), 102 (slow_cold), 219 (slow_hot)
+     - 87 (fast_hot), 102 (slow_cold), 216 (slow_hot)
    * - minimum input over 5 mismatch samples
      - 150 mVpp
      - 84 to 105 mVpp

@@ -25,7 +25,7 @@ All figures are from schematics with estimated wire loads, from
 | ratio at 56 GHz, 200 mVpp | 1.99 to 2.01 | 2.000 | slow_hot does not divide |
 | ratio at 44, 52, 60 GHz, 200 mVpp | 1.99 to 2.01 | 2.000 | slow_hot fails at 60 GHz |
 | ratio at 75 GHz (stretch) | 1.99 to 2.01 | 2.000 | tt only |
-| minimum input at 56 GHz | 150 mVpp | 84 mVpp | 219 mVpp (slow_hot) |
+| minimum input at 56 GHz | 150 mVpp | 84 mVpp | 216 mVpp (slow_hot) |
 | minimum input, 5 mismatch samples | 150 mVpp | 105 mVpp | 244 mVpp (slow_hot) |
 | output swing into the next stage | 300 mVpp | 593 mVpp | none at slow_hot, 56 and 60 GHz |
 | output cycles to 90% of swing | 40 | 2.3 | none at slow_hot |

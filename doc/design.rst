@@ -208,7 +208,7 @@ under +0.3 V forward at slow_cold and 3.135 V.
      - 0.17
      - TIA pair
    * - slow_cold, 3.465 V
-     - 1.38
+     - 1.37
      - buffer
      - 0.22
      - mixer tail
@@ -321,7 +321,7 @@ Results
      - up to 138 outside slow_hot, up to 244 at slow_hot
    * - swing into the load, 44 to 60 GHz
      - 300 mVpp
-     - 593 to 746 mVpp
+     - 594 to 748 mVpp
      - slow_hot fails at 56 and 60 GHz
    * - cycles to 90% of swing
      - 40
@@ -330,7 +330,7 @@ Results
    * - VCE max at 3.465 V
      - 1.6 V
      - 1.26 V
-     - 1.38 V (slow_cold)
+     - 1.37 V (slow_cold)
    * - supply current
      - 24 mA
      - 18.3 mA

@@ -27,9 +27,9 @@ All figures are from schematics with estimated wire loads, from
 | ratio at 75 GHz (stretch) | 1.99 to 2.01 | 2.000 | tt only |
 | minimum input at 56 GHz | 150 mVpp | 84 mVpp | 216 mVpp (slow_hot) |
 | minimum input, 5 mismatch samples | 150 mVpp | 105 mVpp | 244 mVpp (slow_hot) |
-| output swing into the next stage | 300 mVpp | 593 mVpp | none at slow_hot, 56 and 60 GHz |
+| output swing into the next stage | 300 mVpp | 594 mVpp | none at slow_hot, 56 and 60 GHz |
 | output cycles to 90% of swing | 40 | 2.3 | none at slow_hot |
-| VCE max at 3.465 V | 1.6 V | 1.26 V | 1.38 V (slow_cold) |
+| VCE max at 3.465 V | 1.6 V | 1.26 V | 1.37 V (slow_cold) |
 | supply current, 3.3 V, 27 C | 24 mA | 18.3 mA | tt only |
 | TIA phase margin | 45 deg | 110 deg | 110 deg (slow_cold) |
 

@@ -348,7 +348,7 @@ slow_hot is the one corner that fails. The open-loop gain from the quad base to 
 follower at 30 GHz, with 1.9 mA of static input imbalance, is 1.8 there against 3.6 at tt.
 Hot devices lose a fifth of their gm at the same current, the slow process adds a quarter
 more emitter resistance and a tenth more transit time, and the resistor-fed TIA reference
-gives 17% less current. Larger TIA current, R_C, R_F, quad and TIA sizes each moved that gain
+leaves the TIA tail 17% below its tt current. Larger TIA current, R_C, R_F, quad and TIA sizes each moved that gain
 by no more than a fifth. Closing this corner is the next step of the design.
 
 Runs recorded

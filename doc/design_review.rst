@@ -85,7 +85,7 @@ it. "Open" marks a case whose covering run is not yet part of CI.
    * - R12
      - The current budget left out the TIA reference.
      - minor
-     - The TIA reference runs at 0.5 mA, one sixth of the tail.
+     - The TIA reference runs at 0.61 mA, 1:5.6 to the tail; the bias block, with iref and the TIA reference, takes 1.2 mA.
      - ``supply_current``
    * - R13
      - A search that passes at its bottom end.

@@ -7,9 +7,6 @@ E {}
 T {Nx=4, 1.7 mA each} -137.5 127.5 0 0 0.2 0.2 {}
 T {0.35 V drop} -117.5 -82.5 0 0 0.2 0.2 {}
 T {sets the transimpedance} -257.5 15 0 0 0.2 0.2 {}
-T {0 V: current probe for the
-stability bench. Keep plus
-on the RFA side.} -310 45 0 1 0.2 0.2 {}
 T {0.92 V drop: QT VCE 0.88 V} 22.5 245 0 0 0.2 0.2 {}
 T {3.4 mA, 5.6x QR} 2.5 327.5 0 0 0.2 0.2 {}
 T {0.18 V degeneration} 22.5 435 0 0 0.2 0.2 {}
@@ -50,9 +47,9 @@ N 560 -50 680 -50 {}
 N 560 10 560 30 {}
 N 560 30 680 30 {}
 N -280 10 -280 20 {}
-N -280 20 -280 30 {}
+N -280 20 -280 90 {}
 N 280 10 280 20 {}
-N 280 20 280 30 {}
+N 280 20 280 90 {}
 N -400 10 -400 20 {}
 N -400 20 -340 20 {}
 N -340 20 -280 20 {}
@@ -103,10 +100,6 @@ C {devices/lab_wire.sym} -340 -50 0 0 {name=l4 lab=outn}
 C {devices/opin.sym} 680 -50 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} 680 30 0 0 {name=p6 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 560 -20 0 0 {name=COUT model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
-C {devices/ammeter.sym} -280 60 0 0 {name=vprobea savecurrent=false}
-C {devices/ammeter.sym} 280 60 0 1 {name=vprobeb savecurrent=false}
-C {devices/lab_wire.sym} -340 20 0 0 {name=l7 lab=fa}
-C {devices/lab_wire.sym} 340 20 0 0 {name=l8 lab=fb}
 C {sg13g2_pr/cap_cmim.sym} -400 -20 0 1 {name=CFA model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 400 -20 0 0 {name=CFB model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
 C {devices/ipin.sym} -440 100 0 0 {name=p9 lab=inp}

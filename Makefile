@@ -1,10 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 2
+CORNER ?= tt
+OFFSET_MV ?= 9
+FIN ?= 56g
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include cells/netlist.mk
 
-.PHONY: all device sim test pytest signoff plots clean
+.PHONY: all device sim test pytest signoff plots sweep crossings offset-search clean
 all: cells device
 
 device: build/device/ft.txt
@@ -27,6 +31,18 @@ test: pytest signoff
 
 plots: device sim
 	$(PYTHON) -m espmiller.plots doc/figures
+
+sweep: cells
+	$(PYTHON) -m espmiller.sweep doc/figures --jobs $(JOBS) --signoff $(SIGNOFF) --out build/sweep
+
+crossings: cells
+	$(PYTHON) -m espmiller.crossings build/crossings --jobs $(JOBS) --signoff $(SIGNOFF)
+
+# one search, so one core whatever JOBS says
+offset-search: cells
+	$(PYTHON) -m espmiller.configs build/offset/offset_$(OFFSET_MV)mv.toml --offset-mv $(OFFSET_MV)
+	$(SIGNOFF) sim build/offset/offset_$(OFFSET_MV)mv.toml forced_offset --corner $(CORNER) --samples 0 --at fin=$(FIN) -j 1 \
+	  --out build/offset/$(CORNER)_$(OFFSET_MV)mv
 
 clean:
 	rm -rf build

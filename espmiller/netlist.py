@@ -100,6 +100,7 @@ class Netlist:
         self.global_nodes = set()
         self._replaced = {}
         self._added = {}
+        self._end = len(self.lines)
         self._parse()
 
     def _parse(self):
@@ -124,6 +125,8 @@ class Netlist:
                 definition.end = first
                 # ngspice keeps a subcircuit's first definition
                 self.subcircuits.setdefault(definition.name, definition)
+            elif card == ".end" and not open_definitions:
+                self._end = min(self._end, first)
             elif card == ".global":
                 self.global_nodes.update(node.lower() for node in text.split()[1:])
             elif not card.startswith("."):
@@ -141,8 +144,8 @@ class Netlist:
         self._replaced[element.first] = (element.last, element.line())
 
     def add(self, subcircuit, line):
-        """A line before the subcircuit's .ends, or at the end for None."""
-        where = subcircuit.end if subcircuit is not None else len(self.lines)
+        """A line before the subcircuit's .ends, or at the top level for None (before any .end)."""
+        where = subcircuit.end if subcircuit is not None else self._end
         self._added.setdefault(where, []).append(line)
 
     def text(self):

@@ -51,6 +51,12 @@ def test_edit_keeps_other_lines():
     assert netlist.text() == "* title\n.subckt cell a b\nx1 a new rppd w=1u\nc1 a b 1f $ note\nv1 new b 0\n.ends\nx9 n m cell\n* end\n"
 
 
+def test_top_level_line_goes_before_end():
+    netlist = Netlist("* deck\nr1 a 0 1k\n.end\n")
+    netlist.add(None, "v1 a 0 1")
+    assert netlist.text() == "* deck\nr1 a 0 1k\nv1 a 0 1\n.end\n"
+
+
 def test_reconnect_needs_exactly_one_terminal():
     netlist = Netlist(".subckt cell a b\nr1 a a 1k\n.ends\n")
     with pytest.raises(MeasurementError, match="2 terminals on a"):

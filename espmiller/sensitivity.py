@@ -98,6 +98,13 @@ def input_offset(log):
     return spice_number(found[-1]) if found else None
 
 
+def search(template, folder, header, netlist, fin):
+    """The bisection over one deck template, and the input offset that its first step printed."""
+    steps = Steps(Path(template).read_text(), folder, header, netlist, fin, Path(template).resolve().parent)
+    result = bisect(steps)
+    return result, input_offset(Path(folder) / "step1" / LOG_FILE)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -108,11 +115,8 @@ def main(argv=None):
         template = Path(argv[0])
         if not template.is_file():
             raise MeasurementError(f"{template}: no such deck template")
-        folder = signoff_folder()
-        steps = Steps(template.read_text(), folder, _input_file("SIGNOFF_HEADER"), _input_file("SIGNOFF_NETLIST"),
-                      input_frequency(), template.resolve().parent)
-        result = bisect(steps)
-        offset = input_offset(folder / "step1" / LOG_FILE)
+        result, offset = search(template, signoff_folder(), _input_file("SIGNOFF_HEADER"),
+                                _input_file("SIGNOFF_NETLIST"), input_frequency())
     except (MeasurementError, SearchError, OSError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1

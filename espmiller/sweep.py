@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,6 +25,7 @@ RESULT = re.compile(r"^min_input_mvpp\s*=\s*(\S+)\s*$", re.MULTILINE)
 STEP = re.compile(r"^# step (\d+) vin=(\S+) .* (pass|fail)$", re.MULTILINE)
 SAID = re.compile(r"min_input_mvpp=([^,\s]+)")
 NO_TOP = "no passing top"
+CLOSING = "Not a sign-off. "
 
 
 @dataclass
@@ -116,25 +118,28 @@ def figure(points, run, path, corners=CORNERS):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    axes_figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axes_figure, axes = plt.subplots(figsize=(7, 3.4), dpi=100)
     axes.axvspan(44, 60, color="0.92", label="44 to 60 GHz")
     axes.axhline(TOP_MVPP, color="0.5", linestyle=":", linewidth=1)
-    for corner in corners:
+    for index, corner in enumerate(corners):
         mine = sorted((point for point in points if point.corner == corner), key=lambda point: point.fin_ghz)
         found = [point for point in mine if point.min_input_mvpp is not None]
         line, = axes.plot([point.fin_ghz for point in found], [point.min_input_mvpp for point in found],
                           marker="o", markersize=3, label=corner)
-        missing = [point.fin_ghz for point in mine if point.min_input_mvpp is None]
+        # side by side where several corners have none
+        shift = 0.7 * (index - (len(corners) - 1) / 2)
+        missing = [point.fin_ghz + shift for point in mine if point.min_input_mvpp is None]
         if missing:
             axes.plot(missing, [CEILING_MVPP] * len(missing), linestyle="none", marker="x", color=line.get_color())
-    axes.set_ylim(0, CEILING_MVPP * 1.02)
+    axes.plot([], [], linestyle="none", marker="x", color="0.3", label="none up to\n400 mVpp")
+    axes.set_ylim(0, CEILING_MVPP * 1.05)
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("minimum input (mVpp)")
-    axes.set_title(f"{run}; x: none up to {CEILING_MVPP:.0f} mVpp", fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(run, 70)), fontsize=8)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper center", ncol=5)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     axes_figure.tight_layout()
-    axes_figure.savefig(path)
+    axes_figure.savefig(path, bbox_inches="tight")
     plt.close(axes_figure)
 
 
@@ -148,17 +153,13 @@ def source_state():
     return f"commit {commit.stdout.strip()}" + (" with local changes" if changed else "")
 
 
-def run_name(folder, state):
-    """Which netlist and which sources the sweep ran on."""
-    values = Path(folder) / "spec" / "values.csv"
-    netlists = set()
-    if values.is_file():
-        for line in values.read_text().splitlines()[1:]:
-            if line.strip():
-                netlists.add(line.rsplit(",", 1)[-1].strip())
-    if len(netlists) != 1:
-        raise MeasurementError(f"{values}: expected one kind of netlist, found {sorted(netlists) or 'none'}")
-    return f"make sweep, {netlists.pop()}, {state}"
+def run_name(output, state):
+    """Which netlists and which sources the sweep ran on, from signoff's closing line."""
+    closing = [line for line in output.splitlines() if line.startswith(CLOSING)]
+    if len(closing) != 1 or "; runs in" not in closing[0]:
+        raise MeasurementError(f"signoff printed {len(closing)} closing lines naming the netlists, one expected")
+    netlists = closing[0][len(CLOSING):].split("; runs in")[0].strip()
+    return f"make sweep, {netlists[:1].lower()}{netlists[1:]}, {state}"
 
 
 def simulate(signoff, folder, jobs, corners=CORNERS, frequencies=FREQUENCIES_GHZ):
@@ -193,8 +194,9 @@ def main(argv=None):
         for name in (LOG, STATE):
             if not (arguments.out / name).is_file():
                 raise MeasurementError(f"{arguments.out / name}: no such file")
-        points = collect(arguments.out, (arguments.out / LOG).read_text())
-        run = run_name(arguments.out, (arguments.out / STATE).read_text().strip())
+        output = (arguments.out / LOG).read_text()
+        points = collect(arguments.out, output)
+        run = run_name(output, (arguments.out / STATE).read_text().strip())
         arguments.figures.mkdir(parents=True, exist_ok=True)
         (arguments.figures / TABLE).write_text(table(points, run))
         figure(points, run, arguments.figures / FIGURE)

@@ -86,3 +86,10 @@ def test_table_and_figure(tmp_path):
     assert lines[lines.index("   * - 36") + 1:lines.index("   * - 36") + 3] == ["     - 120", "     - 216"]
     sweep.figure(points, "a test run", tmp_path / "sweep.png", corners=("tt", "slow_hot"))
     assert (tmp_path / "sweep.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_run_name():
+    output = "sensitivity tt fin=56g: min_input_mvpp=84.219\nNot a sign-off. Schematic of bias, tia; runs in build/x/spec\n"
+    assert sweep.run_name(output, "commit abc1234") == "make sweep, schematic of bias, tia, commit abc1234"
+    with pytest.raises(MeasurementError, match="0 closing lines"):
+        sweep.run_name("sensitivity tt fin=56g: min_input_mvpp=84.219\n", "commit abc1234")

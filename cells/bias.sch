@@ -6,7 +6,8 @@ S {}
 E {}
 T {0.6 V drop: QREF VCE 1.0 V} -285 -67.5 0 0 0.2 0.2 {}
 T {200 uA reference} -302.5 17.5 0 1 0.2 0.2 {}
-T {0.18 V degeneration} -277.5 127.5 0 0 0.2 0.2 {}
+T {rsil, 0.18 V: the mixer tail follows
+rsil's +3100 ppm/K against its rppd} -277.5 127.5 0 0 0.2 0.2 {}
 T {beta helper, 52 uA} -97.5 -142.5 0 0 0.2 0.2 {}
 T {Collector on vcm_in, not vcc: VCE stays
 near 0.7 V at every corner. On vcc it
@@ -84,7 +85,7 @@ C {sg13g2_pr/rppd.sym} -300 -110 0 0 {name=RC w=1u l=11.4u model=rppd body=vee s
 C {sg13g2_pr/npn13G2.sym} -280 -10 0 1 {name=QREF model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -300 -60 0 0 {name=l4 lab=refc}
 C {devices/lab_pin.sym} -370 -10 0 0 {name=l5 lab=vee}
-C {sg13g2_pr/rppd.sym} -300 100 0 0 {name=RREF w=1u l=3.3u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -300 100 0 0 {name=RREF w=0.5u l=66u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 40 0 0 {name=l6 lab=refe}
 C {sg13g2_pr/npn13G2.sym} -120 -170 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -100 -220 0 0 {name=l7 lab=vcm_in}

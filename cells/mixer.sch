@@ -4,15 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {0.50 V drop, sets gain} -317.5 -332.5 0 0 0.2 0.2 {}
-T {Nx=2, 0.74 mA each} -337.5 -152.5 0 0 0.2 0.2 {}
-T {200 fF, LO coupling} -655 -165 0 1 0.2 0.2 {}
-T {0.4 GHz corner with CLOP} -497.5 -122.5 0 0 0.2 0.2 {}
-T {Nx=3, 1.5 mA each} -237.5 67.5 0 0 0.2 0.2 {}
-T {200 fF, RF coupling} -655 55 0 1 0.2 0.2 {}
-T {0.4 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}
-T {3.0 mA, 15x QREF} 2.5 197.5 0 0 0.2 0.2 {}
-T {0.13 V degeneration} 22.5 305 0 0 0.2 0.2 {}
+T {0.54 V drop, sets gain} -317.5 -332.5 0 0 0.2 0.2 {}
+T {Nx=7, 0.63 mA each: low re;
+its collector capacitance is
+part of the loop's low-pass} -337.5 -152.5 0 0 0.2 0.2 {}
+T {234 fF, LO coupling} -655 -165 0 1 0.2 0.2 {}
+T {0.3 GHz corner with CLOP} -497.5 -122.5 0 0 0.2 0.2 {}
+T {Nx=4, 1.3 mA each} -237.5 67.5 0 0 0.2 0.2 {}
+T {315 fF, RF coupling} -655 55 0 1 0.2 0.2 {}
+T {0.24 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}
+T {2.5 mA at 27 C, rising with
+QREF's rsil: +23% at 100 C} 2.5 197.5 0 0 0.2 0.2 {}
+T {0.14 V degeneration} 22.5 305 0 0 0.2 0.2 {}
 T {wire loads, estimated} -620 210 0 0 0.2 0.2 {}
 N -780 -460 -340 -460 {}
 N -340 -460 0 -460 {}
@@ -94,12 +97,12 @@ N 460 310 460 360 {}
 N 550 310 550 360 {}
 C {devices/iopin.sym} -780 -460 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -780 360 0 1 {name=p2 lab=vee}
-C {sg13g2_pr/rppd.sym} -340 -360 0 0 {name=RLP w=2u l=2.9u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -370 0 0 {name=RLN w=2u l=2.9u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} -360 -180 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} -120 -180 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 120 -180 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 360 -180 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/rppd.sym} -340 -360 0 0 {name=RLP w=2u l=3.0u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -370 0 0 {name=RLN w=2u l=3.0u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} -360 -180 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} -120 -180 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} 120 -180 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} 360 -180 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=7}
 C {devices/opin.sym} 780 -300 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} 780 -260 0 0 {name=p4 lab=outn}
 C {devices/lab_wire.sym} 100 -260 0 0 {name=l5 lab=outn}
@@ -109,22 +112,22 @@ C {devices/lab_wire.sym} -280 -90 0 0 {name=l8 lab=ea}
 C {devices/lab_wire.sym} 300 -90 0 0 {name=l9 lab=eb}
 C {devices/lab_pin.sym} -100 -180 0 1 {name=l10 lab=qn}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=l11 lab=qp}
-C {sg13g2_pr/cap_cmim.sym} -640 -210 0 0 {name=CLOP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -640 -210 0 0 {name=CLOP model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {devices/ipin.sym} -740 -240 0 0 {name=p12 lab=lop}
 C {devices/lab_wire.sym} -420 -180 0 0 {name=l13 lab=qp}
 C {sg13g2_pr/rppd.sym} -520 -150 0 0 {name=RQP w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -520 -120 0 0 {name=l14 lab=vcm_lo}
-C {sg13g2_pr/cap_cmim.sym} 640 -210 0 1 {name=CLON model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -210 0 1 {name=CLON model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -240 0 1 {name=l15 lab=lon}
 C {devices/lab_wire.sym} 460 -180 0 0 {name=l16 lab=qn}
 C {sg13g2_pr/rppd.sym} 520 -150 0 1 {name=RQN w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l17 lab=vcm_lo}
-C {sg13g2_pr/npn13G2.sym} -260 40 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
-C {sg13g2_pr/npn13G2.sym} 260 40 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} -260 40 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 260 40 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} -170 40 0 1 {name=l18 lab=vee}
 C {devices/lab_pin.sym} 170 40 0 0 {name=l19 lab=vee}
-C {sg13g2_pr/cap_cmim.sym} -640 10 0 0 {name=CINP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 640 10 0 1 {name=CINN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -640 10 0 0 {name=CINP model=cap_cmim w=14.5u l=14.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 10 0 1 {name=CINN model=cap_cmim w=14.5u l=14.5u m=1 spiceprefix=X}
 C {devices/ipin.sym} -740 -20 0 0 {name=p20 lab=inp}
 C {devices/ipin.sym} -740 20 0 0 {name=p21 lab=inn}
 C {devices/ipin.sym} -740 -200 0 0 {name=p22 lab=lon}
@@ -142,7 +145,7 @@ C {sg13g2_pr/npn13G2.sym} -20 170 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_wire.sym} -100 110 0 0 {name=l31 lab=tail}
 C {devices/lab_pin.sym} -40 170 0 0 {name=l32 lab=vbn}
 C {devices/lab_pin.sym} 70 170 0 1 {name=l33 lab=vee}
-C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=RET w=8u l=1.1u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=RET w=8u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l34 lab=te}
 C {sg13g2_pr/cap_cpara.sym} -600 280 0 0 {name=W1 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} -600 250 0 0 {name=l35 lab=outp}

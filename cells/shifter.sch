@@ -4,19 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {0.18 V drop} -245 -125 0 0 0.2 0.2 {}
+T {0.15 V drop} -245 -125 0 0 0.2 0.2 {}
 T {Keeps Q1P and Q1N under 1.45 V VCE
 at -40 C and 3.465 V.} -160 -190 0 0 0.2 0.2 {}
-T {Nx=2, 1.5 mA each} -377.5 7.5 0 0 0.2 0.2 {}
-T {1.5 mA pull-down} -357.5 137.5 0 0 0.2 0.2 {}
-T {Nx=4, 2.9 mA} 462.5 -252.5 0 0 0.2 0.2 {}
+T {Nx=2, 1.25 mA each} -377.5 7.5 0 0 0.2 0.2 {}
+T {1.25 mA pull-down} -357.5 137.5 0 0 0.2 0.2 {}
+T {Nx=4, 4.0 mA} 462.5 -252.5 0 0 0.2 0.2 {}
 T {Without QD, Q2P and Q2N would see
 1.9 V VCE, over the 1.6 V limit.} 550 -330 0 0 0.2 0.2 {}
-T {0.18 V drop} 475 -125 0 0 0.2 0.2 {}
+T {0.24 V drop} 475 -125 0 0 0.2 0.2 {}
 T {Keeps Q2P and Q2N under 1.45 V VCE
 at -40 C and 3.465 V.} 550 -190 0 0 0.2 0.2 {}
-T {Nx=2, 1.5 mA each} 342.5 7.5 0 0 0.2 0.2 {}
-T {1.5 mA pull-down} 362.5 137.5 0 0 0.2 0.2 {}
+T {Nx=2, 2.0 mA each: drives
+the LO caps and the quad} 342.5 7.5 0 0 0.2 0.2 {}
+T {2.0 mA pull-down} 362.5 137.5 0 0 0.2 0.2 {}
 T {wire loads, estimated;
 outp, outn run to the mixer LO} -40 55 0 0 0.2 0.2 {}
 N -600 -360 -260 -360 {}
@@ -79,7 +80,7 @@ N 160 180 160 220 {}
 N 250 180 250 220 {}
 C {devices/iopin.sym} -600 -360 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -600 220 0 1 {name=p2 lab=vee}
-C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=2u l=16u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=3u l=24.7u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -320 -100 0 0 {name=l23 lab=cone}
 C {sg13g2_pr/npn13G2.sym} -400 -20 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} -120 -20 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=2}
@@ -87,22 +88,22 @@ C {devices/lab_wire.sym} -260 -20 0 0 {name=l3 lab=vee}
 C {devices/ipin.sym} -560 -20 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -560 20 0 0 {name=p5 lab=inn}
 C {devices/lab_pin.sym} -60 -20 0 1 {name=l6 lab=inn}
-C {sg13g2_pr/rppd.sym} -380 110 0 0 {name=R1P w=1u l=5.3u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -140 110 0 1 {name=R1N w=1u l=5.3u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -380 110 0 0 {name=R1P w=1.5u l=9.1u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -140 110 0 1 {name=R1N w=1.5u l=9.1u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -460 40 0 0 {name=l7 lab=midp}
 C {devices/lab_pin.sym} -60 40 0 1 {name=l8 lab=midn}
 C {sg13g2_pr/npn13G2.sym} 440 -280 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 530 -280 0 1 {name=l9 lab=vee}
 C {devices/lab_pin.sym} 460 -225 0 0 {name=l10 lab=dc}
-C {sg13g2_pr/rsil.sym} 460 -170 0 0 {name=RCTWO w=2u l=16u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 460 -170 0 0 {name=RCTWO w=4.5u l=37.7u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} 400 -100 0 0 {name=l24 lab=ctwo}
 C {sg13g2_pr/npn13G2.sym} 320 -20 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 600 -20 0 1 {name=Q2N model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_wire.sym} 460 -20 0 0 {name=l11 lab=vee}
 C {devices/lab_pin.sym} 300 -20 0 0 {name=l12 lab=midp}
 C {devices/lab_pin.sym} 620 -20 0 1 {name=l13 lab=midn}
-C {sg13g2_pr/rppd.sym} 340 110 0 0 {name=R2P w=1u l=3.0u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 580 110 0 1 {name=R2N w=1u l=3.0u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 110 0 0 {name=R2P w=2u l=4.06u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 110 0 1 {name=R2N w=2u l=4.06u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 260 40 0 0 {name=l14 lab=outp}
 C {devices/opin.sym} 760 40 0 0 {name=p15 lab=outn}
 C {devices/opin.sym} 760 0 0 0 {name=p16 lab=outp}

@@ -4,22 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {Nx=4, 1.7 mA each} -137.5 127.5 0 0 0.2 0.2 {}
-T {0.35 V drop} -117.5 -82.5 0 0 0.2 0.2 {}
+T {Nx=3, 2.2 mA each} -137.5 127.5 0 0 0.2 0.2 {}
+T {0.45 V drop} -117.5 -82.5 0 0 0.2 0.2 {}
 T {sets the transimpedance} -257.5 15 0 0 0.2 0.2 {}
-T {0.92 V drop: QT VCE 0.88 V} 22.5 245 0 0 0.2 0.2 {}
-T {3.4 mA, 5.6x QR} 2.5 327.5 0 0 0.2 0.2 {}
-T {0.18 V degeneration} 22.5 435 0 0 0.2 0.2 {}
+T {0.88 V drop: QT VCE 0.88 V} 22.5 245 0 0 0.2 0.2 {}
+T {4.4 mA, 7.3x QR} 2.5 327.5 0 0 0.2 0.2 {}
+T {0.17 V degeneration} 22.5 435 0 0 0.2 0.2 {}
 T {0.61 mA reference} -222.5 327.5 0 1 0.2 0.2 {}
-T {0.20 V degeneration} -242.5 435 0 1 0.2 0.2 {}
+T {rsil, 0.20 V: the tail follows
+rsil's +3100 ppm/K, so gm holds
+over temperature} -242.5 435 0 1 0.2 0.2 {}
 T {wire loads, estimated} 180 330 0 0 0.2 0.2 {}
-T {3.2 fF across RFA} -475 -85 0 0 0.2 0.2 {}
-T {3.2 fF across RFB} 475 -85 0 1 0.2 0.2 {}
-T {10.6 fF, second pole. Without it
-fast_hot crossed zero four times
-a period at 44 GHz.} 575 50 0 0 0.2 0.2 {}
-T {CFA and CFB roll the TIA off so that the
-sum term is rejected at inputs down to 44 GHz.} -475 -150 0 0 0.2 0.2 {}
+T {7.9 fF, second pole. Without it
+ff at -40 C locks to fin at 44 GHz.} 575 50 0 0 0.2 0.2 {}
 N -480 -200 -140 -200 {}
 N -140 -200 140 -200 {}
 N 140 -200 420 -200 {}
@@ -39,7 +36,6 @@ N 140 -80 140 -50 {}
 N 140 -50 140 70 {}
 N -140 -50 -280 -50 {}
 N -280 -50 -340 -50 {}
-N -340 -50 -400 -50 {}
 N 140 -50 280 -50 {}
 N 280 -50 400 -50 {}
 N 400 -50 560 -50 {}
@@ -50,12 +46,6 @@ N -280 10 -280 20 {}
 N -280 20 -280 90 {}
 N 280 10 280 20 {}
 N 280 20 280 90 {}
-N -400 10 -400 20 {}
-N -400 20 -340 20 {}
-N -340 20 -280 20 {}
-N 400 10 400 20 {}
-N 400 20 340 20 {}
-N 340 20 280 20 {}
 N -280 90 -280 100 {}
 N 280 90 280 100 {}
 N -440 100 -280 100 {}
@@ -89,33 +79,31 @@ N 290 430 290 480 {}
 N 380 430 380 480 {}
 C {devices/iopin.sym} -480 -200 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -480 480 0 1 {name=p2 lab=vee}
-C {sg13g2_pr/npn13G2.sym} -160 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=4}
-C {sg13g2_pr/npn13G2.sym} 160 100 0 1 {name=QB model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} -160 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 160 100 0 1 {name=QB model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_wire.sym} 0 100 0 0 {name=l3 lab=vee}
-C {sg13g2_pr/rppd.sym} -140 -110 0 0 {name=RCA w=2u l=1.1u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 140 -110 0 1 {name=RCB w=2u l=1.1u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -280 -20 0 0 {name=RFA w=2u l=4.4u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 280 -20 0 1 {name=RFB w=2u l=4.4u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -140 -110 0 0 {name=RCA w=3u l=2.0u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -110 0 1 {name=RCB w=3u l=2.0u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -280 -20 0 0 {name=RFA w=2u l=6.0u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -20 0 1 {name=RFB w=2u l=6.0u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -340 -50 0 0 {name=l4 lab=outn}
 C {devices/opin.sym} 680 -50 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} 680 30 0 0 {name=p6 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 560 -20 0 0 {name=COUT model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -400 -20 0 1 {name=CFA model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 -20 0 0 {name=CFB model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -20 0 0 {name=COUT model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
 C {devices/ipin.sym} -440 100 0 0 {name=p9 lab=inp}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l10 lab=inn}
 C {devices/ipin.sym} -440 140 0 0 {name=p11 lab=inn}
 C {devices/lab_wire.sym} -80 160 0 0 {name=l12 lab=te}
-C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=RS w=4u l=3.9u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=RS w=6u l=4.33u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} -20 300 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 0 260 0 0 {name=l13 lab=tc}
 C {devices/lab_pin.sym} 70 300 0 1 {name=l14 lab=vee}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RET w=8u l=1.38u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RET w=8u l=0.9u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l15 lab=tee}
 C {sg13g2_pr/npn13G2.sym} -200 300 0 1 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {devices/ipin.sym} -440 240 0 0 {name=p16 lab=itia}
 C {devices/lab_pin.sym} -290 300 0 0 {name=l17 lab=vee}
-C {sg13g2_pr/rppd.sym} -220 400 0 1 {name=RER w=1u l=1u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -220 400 0 1 {name=RER w=1u l=46.0u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -220 350 0 1 {name=l18 lab=tre}
 C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=W1 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l19 lab=outp}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {0.15 V drop} -245 -125 0 0 0.2 0.2 {}
+T {0.20 V drop} -245 -125 0 0 0.2 0.2 {}
 T {Keeps Q1P and Q1N under 1.45 V VCE
 at -40 C and 3.465 V.} -160 -190 0 0 0.2 0.2 {}
 T {Nx=2, 1.25 mA each} -377.5 7.5 0 0 0.2 0.2 {}
@@ -80,7 +80,7 @@ N 160 180 160 220 {}
 N 250 180 250 220 {}
 C {devices/iopin.sym} -600 -360 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -600 220 0 1 {name=p2 lab=vee}
-C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=3u l=24.7u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=3u l=33u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -320 -100 0 0 {name=l23 lab=cone}
 C {sg13g2_pr/npn13G2.sym} -400 -20 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} -120 -20 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=2}

@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 0 350 0 0 {name=l15 lab=tee}
 C {sg13g2_pr/npn13G2.sym} -200 300 0 1 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {devices/ipin.sym} -440 240 0 0 {name=p16 lab=itia}
 C {devices/lab_pin.sym} -290 300 0 0 {name=l17 lab=vee}
-C {sg13g2_pr/rsil.sym} -220 400 0 1 {name=RER w=1u l=46.0u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -220 400 0 1 {name=RER w=1.5u l=69u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -220 350 0 1 {name=l18 lab=tre}
 C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=W1 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l19 lab=outp}

@@ -48,18 +48,19 @@ class Probe:
 
 
 def feedback(subcircuit, output, input_net):
-    """The one rppd and the one cap_cmim joined between output and input, and any other two-terminal element
-    between them."""
+    """The one rppd joined between output and input, the cap_cmim across it if there is one, and any other
+    two-terminal element between them."""
     pair = {output.lower(), input_net.lower()}
     joined = [element for element in subcircuit.elements
               if len(element.nodes) >= 2 and {node.lower() for node in element.nodes[:2]} == pair]
     chosen = []
-    for model in (RESISTOR, CAPACITOR):
+    for model, allowed in ((RESISTOR, (1,)), (CAPACITOR, (0, 1))):
         found = [element for element in joined if element.model == model]
-        if len(found) != 1:
+        if len(found) not in allowed:
             names = ", ".join(element.name for element in found)
+            expected = "one" if allowed == (1,) else "at most one"
             raise MeasurementError(f"subckt {subcircuit.name}: {len(found)} {model} between {output} and {input_net}"
-                                   f"{' (' + names + ')' if names else ''}, one expected")
+                                   f"{' (' + names + ')' if names else ''}, {expected} expected")
         chosen.extend(found)
     others = [element for element in joined if element.kind != "x"]
     return chosen, others

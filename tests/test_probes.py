@@ -17,6 +17,12 @@ def probed(cases, name, place):
     return netlist.text().splitlines(), placed
 
 
+def probed_text(text, place):
+    netlist = Netlist(text)
+    placed = probes.insert_probes(netlist, place)
+    return netlist.text().splitlines(), placed
+
+
 def test_cell_insertion(cases):
     lines, placed = probed(cases, "tia_cell.spice", probes.PLACES[0])
     assert "XRFA outn probe_a vee rppd w=2u l=4.4u m=1 b=0" in lines
@@ -49,6 +55,14 @@ def test_no_feedback_resistor_fails(cases):
         probes.insert_probes(netlist, probes.PLACES[0])
     # nothing is half done
     assert "probe" not in netlist.text()
+
+
+def test_feedback_without_capacitor(cases):
+    text = (cases / "tia_cell.spice").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("XCF"))
+    lines, placed = probed_text(text, probes.PLACES[0])
+    assert "XRFA outn probe_a vee rppd w=2u l=4.4u m=1 b=0" in lines
+    assert [(probe.source, probe.moved) for probe in placed] == [("vprobe_a", ("XRFA",)), ("vprobe_b", ("XRFB",))]
 
 
 def test_two_feedback_capacitors_fail(cases):

@@ -2,10 +2,35 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LOOP_CELLS = mixer tia shifter
+
 include cells/netlist.mk
 
-.PHONY: all device sim test pytest signoff plots clean
-all: cells device
+.PHONY: all device sim test pytest signoff plots clean layout layout-figure
+all: cells layout device
+
+# The drawn loop brings its own wiring, so its schematic drops the cells' wire loads.
+build/cells/loop.spice: $(LOOP_CELLS:%=build/cells/%.spice) spice/loop.spice
+	@mkdir -p $(@D)
+	{ echo "* loop for LVS and extraction: mixer, tia and shifter without wire loads"; \
+	  awk 'tolower($$0) !~ /^x[^ ]* .* cparasitic( |$$)/' $(LOOP_CELLS:%=build/cells/%.spice); \
+	  cat spice/loop.spice; } > $@
+
+# The next-stage load keeps a schematic mixer with wire loads, under a name of its own.
+build/cells/load_mixer.spice: build/cells/mixer.spice
+	sed 's/^\.subckt mixer /.subckt load_mixer /' $< > $@
+	@grep -q '^\.subckt load_mixer ' $@ || { echo "$@: no .subckt load_mixer" >&2; rm -f $@; exit 1; }
+
+cells: build/cells/loop.spice build/cells/load_mixer.spice
+
+layout: build/layout/loop.gds
+build/layout/loop.gds: layout/loop.py $(LOOP_CELLS:%=build/cells/%.spice)
+	$(KLAYOUT_PYTHON) layout/loop.py $@
+
+layout-figure: doc/figures/loop_layout.png
+doc/figures/loop_layout.png: build/layout/loop.gds layout/figure.py
+	$(KLAYOUT_PYTHON) layout/figure.py $< loop $@ --width 900
 
 device: build/device/ft.txt
 build/device/ft.txt: benches/device_ft.spice espmiller/device.py
@@ -17,7 +42,7 @@ sim: cells
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells layout
 	@for config in $(CONFIGS); do \
 	  echo "$(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,539 @@
+# espmiller loop layout: mixer, TIA and level shifter as one cell
+
+import os
+import re
+import sys
+from pathlib import Path
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = Path(__file__).resolve().parent.parent
+
+METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
+LABEL = 25
+PIN_PITCH = 1.85  # npn13G2 emitter pitch
+SIGNAL = 0.5
+TAIL = 3.0
+RAIL = 6.0
+GRID = 0.005
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("loop")
+variants = {}
+
+
+# sizes from the netlists
+def sizes(cell):
+    found = {}
+    for line in (ROOT / "build/cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            found[words[0].upper()] = dict(word.split("=", 1) for word in words if "=" in word)
+    return found
+
+
+MIXER, TIA, SHIFTER = sizes("mixer"), sizes("tia"), sizes("shifter")
+
+
+def emitters(cell, name):
+    return int(cell[name]["Nx"])
+
+
+def npn_width(nx):
+    return 6.7 + PIN_PITCH * (nx - 1)
+
+
+# drawing
+def layer(name, purpose=0):
+    return layout.layer(METAL[name], purpose)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(metal, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    top.shapes(layer(metal)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hline(metal, x1, x2, y, width=SIGNAL):
+    rect(metal, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(metal, x, y1, y2, width=SIGNAL):
+    rect(metal, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(metal, text, x, y):
+    top.shapes(layer(metal, LABEL)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", params)
+    return variants[key]
+
+
+def place(cell, x, y, rotation=0):
+    # DTrans(x, y) would not be a shift
+    trans = db.DTrans(rotation, False, db.DVector(snap(x), snap(y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+def boxes(cell, trans, layer_number, purpose):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(layer_number, purpose)))
+    return [trans * polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
+
+
+def via(x, y, bottom, upper, columns=2, rows=2):
+    if bottom == upper:
+        return
+    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
+    # small pads on the layers between would miss the minimum area
+    names = list(METAL)
+    for name in names[names.index(bottom) + 1:names.index(upper)]:
+        rect(name, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+
+
+class Npn:
+    """npn13G2 centred on its emitters: collector bar above, base bar below, emitters on Metal2."""
+
+    def __init__(self, x, y, nx):
+        cell = pcell("npn13G2", Nx=nx)
+        trans = place(cell, x - PIN_PITCH * (nx - 1) / 2, y)
+        self.base, self.collector = sorted(boxes(cell, trans, 8, 2), key=lambda box: box.bottom)
+        self.emitter = boxes(cell, trans, 10, 2)[0]
+        self.box = trans * cell.dbbox()
+        self.x, self.y, self.nx = x, y, nx
+
+
+class Resistor:
+    """rppd or rsil; ends[0] is the lower (or left, when turned) contact."""
+
+    def __init__(self, kind, x, y, params, turned=False):
+        cell = pcell(kind, w=params["w"], l=params["l"], b=0)
+        trans = place(cell, x, y, 1 if turned else 0)
+        self.ends = sorted(boxes(cell, trans, 8, 2), key=lambda box: (box.center().x, box.center().y) if turned else box.bottom)
+        self.box = trans * cell.dbbox()
+
+
+class Mim:
+    """cap_cmim with its MIM's lower left corner at (x, y)."""
+
+    def __init__(self, x, y, params):
+        cell = pcell("cmim", w=params["w"], l=params["l"])
+        trans = place(cell, x, y)
+        self.top = boxes(cell, trans, 126, 0)[0]
+        self.bottom = boxes(cell, trans, 67, 0)[0]
+
+
+def ptap(x, y):
+    """1 um substrate tie centred at (x, y)."""
+    place(pcell("ptap1", w="1u", l="1u"), x - 0.5, y - 0.5)
+    rect("Metal1", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+
+def mirrored(x, side):
+    return x if side < 0 else -x
+
+
+# rows and columns, in um
+Y_TAIL = 0.0
+Y_INPUT = 17.0
+Y_QUAD = 35.0
+Y_TIA = 51.0
+Y_TOP = 61.0
+Y_VCC = 68.0
+Y_VEE = -9.0
+Y_VEE_TOP = 74.0
+
+QUAD = [("XQ6", "mixp", "qn", "eb"), ("XQ4", "mixn", "qn", "ea"), ("XQ3", "mixp", "qp", "ea"), ("XQ5", "mixn", "qp", "eb")]
+SIDES = {-1: dict(input="inn", base="bn", lo="qn", loop="lon", mid="midn", tia="tian", mix="mixp",
+                  cin="XCINN", rb="XRBN", clo="XCLON", rq="XRQN", rl="XRLP", pair="XQA", rc="XRCA", rf="XRFA",
+                  cf="XCFA", first="XQ1N", first_sink="XR1N", second="XQ2N", second_sink="XR2N"),
+         1: dict(input="inp", base="bp", lo="qp", loop="lop", mid="midp", tia="tiap", mix="mixn",
+                 cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB", rc="XRCB", rf="XRFB",
+                 cf="XCFB", first="XQ1P", first_sink="XR1P", second="XQ2P", second_sink="XR2P")}
+
+
+def row(names, y):
+    """Abutted npn13G2 centred on x = 0."""
+    widths = [npn_width(nx) for _, nx in names]
+    x = -sum(widths) / 2
+    devices = []
+    for (name, nx), width in zip(names, widths):
+        devices.append(Npn(x + width / 2, y, nx))
+        x += width
+    return devices
+
+
+def collector_tap(device, upper, height=1.2, columns=2):
+    """Metal1 above the collector bar and a via stack on it; returns the via's centre."""
+    box = device.collector
+    x = device.x
+    rect("Metal1", x - 0.6, box.top - 0.1, x + 0.6, box.top + height)
+    via(x, box.top + height - 0.35, "Metal1", upper, columns)
+    return x, box.top + height - 0.35
+
+
+def base_tap(device, upper, depth=1.2, x=None):
+    box = device.base
+    x = device.x if x is None else x
+    rect("Metal1", x - 0.6, box.bottom - depth, x + 0.6, box.bottom + 0.1)
+    via(x, box.bottom - depth + 0.35, "Metal1", upper)
+    return x, box.bottom - depth + 0.35
+
+
+def emitter_tap(device, upper, columns=2):
+    via(device.x, device.y, "Metal2", upper, columns)
+    return device.x, device.y
+
+
+# mixer tail
+tail_source = Npn(0, Y_TAIL, emitters(MIXER, "XQT"))
+tia_tail = Npn(tail_source.box.right + npn_width(emitters(TIA, "XQT")) / 2, Y_TAIL, emitters(TIA, "XQT"))
+reference = Npn(tia_tail.box.right + npn_width(emitters(TIA, "XQR")) / 2, Y_TAIL, emitters(TIA, "XQR"))
+
+rail_top = Y_VEE + RAIL / 2
+tail_sinks = []
+for device, cell, name in ((tail_source, MIXER, "XRET"), (tia_tail, TIA, "XRET"), (reference, TIA, "XRER")):
+    width = float(cell[name]["w"].rstrip("u"))
+    sink = Resistor("rppd", device.x - width / 2, rail_top + 0.28, cell[name])
+    pin = sink.ends[1]
+    rect("Metal1", pin.left, pin.bottom, pin.right, pin.top + 0.7)
+    y = pin.top + 0.35
+    rect("Metal2", device.emitter.left, y - 0.3, device.emitter.right, device.emitter.top)
+    via(device.x, y, "Metal1", "Metal2", max(1, int(min(width, device.emitter.width()) / 0.48)), 1)
+    tail_sinks.append(sink.box)
+
+# bias inputs of the tails
+hline("Metal1", -30, tail_source.base.right, tail_source.base.center().y, tail_source.base.height())
+label("Metal1", "vbn", -29, tail_source.base.center().y)
+hline("Metal1", tia_tail.base.left, reference.base.right + 0.8, tia_tail.base.center().y, tia_tail.base.height())
+hline("Metal1", reference.collector.left, reference.base.right + 0.8, reference.collector.center().y, reference.collector.height())
+vline("Metal1", reference.base.right + 0.6, reference.base.bottom, reference.collector.top, 0.4)
+label("Metal1", "itia", reference.base.right + 0.6, reference.y)
+
+# input pair, split for common centroid: Q2 Q1 Q1 Q2
+pair = [emitters(MIXER, "XQ2"), emitters(MIXER, "XQ1")]
+inputs = row([("XQ2", (pair[0] + 1) // 2), ("XQ1", (pair[1] + 1) // 2), ("XQ1", pair[1] // 2), ("XQ2", pair[0] // 2)], Y_INPUT)
+rect("Metal2", inputs[0].emitter.left, inputs[0].emitter.bottom, inputs[-1].emitter.right, inputs[0].emitter.top)
+
+# tail: input pair emitters to the mixer tail's collector
+via(0, Y_INPUT, "Metal2", "Metal3", 6, 2)
+x, y = collector_tap(tail_source, "Metal3", columns=6)
+vline("Metal3", 0, y - 0.3, Y_INPUT + 0.3, TAIL)
+
+# quad
+quad = row([(name, emitters(MIXER, name)) for name, *_ in QUAD], Y_QUAD)
+
+# quad emitters to input collectors: ea inside, eb outside
+Y_EA, Y_EB = Y_INPUT + 5.6, Y_INPUT + 6.8
+for net, y_bus, outer in (("ea", Y_EA, False), ("eb", Y_EB, True)):
+    drops = [quad[0], quad[3]] if outer else [quad[1], quad[2]]
+    rises = [inputs[0], inputs[3]] if outer else [inputs[1], inputs[2]]
+    xs = []
+    for device in drops:
+        x, y = emitter_tap(device, "Metal3")
+        vline("Metal3", x, y_bus - 0.3, y)
+        xs.append(x)
+    for device in rises:
+        x, y = collector_tap(device, "Metal3")
+        vline("Metal3", x, y, y_bus + 0.3)
+        xs.append(x)
+    for x in xs:
+        via(x, y_bus, "Metal3", "Metal4", 2, 1)
+    hline("Metal4", min(xs) - 0.35, max(xs) + 0.35, y_bus)
+
+# quad bases: qn on the left pair, qp on the right pair
+HALF_QUAD = quad[-1].box.right
+X_CAP = HALF_QUAD + 2.2
+Y_LO_BASE = quad[0].base.center().y
+for side, (first, second) in ((-1, (quad[0], quad[1])), (1, (quad[2], quad[3]))):
+    left = -HALF_QUAD if side < 0 else first.base.left
+    right = second.base.right if side < 0 else HALF_QUAD
+    hline("Metal1", left, right, Y_LO_BASE, first.base.height())
+    hline("Metal1", side * (HALF_QUAD + 1.0), side * HALF_QUAD, Y_LO_BASE, 0.6)
+    via(side * (HALF_QUAD + 1.0), Y_LO_BASE, "Metal1", "Metal5")
+
+# quad collectors: mixp from Q6 and Q3, mixn from Q4 and Q5
+Y_MIXP, Y_MIXN = Y_QUAD + 4.6, Y_QUAD + 5.8
+for (name, net, *_), device in zip(QUAD, quad):
+    y_bus = Y_MIXP if net == "mixp" else Y_MIXN
+    x, y = collector_tap(device, "Metal2")
+    vline("Metal2", x, y, y_bus + 0.3, 0.7)
+    via(x, y_bus, "Metal2", "Metal3", 2, 1)
+hline("Metal3", quad[0].x - 0.35, quad[2].x + 0.35, Y_MIXP)
+hline("Metal3", quad[1].x - 0.35, quad[3].x + 0.35, Y_MIXN)
+
+# input bases: bn on the outer units, bp on the inner ones, buses of equal length
+Y_BP, Y_BN = Y_INPUT - 4.0, Y_INPUT - 5.2
+for index, device in enumerate(inputs):
+    y_bus = Y_BN if index in (0, 3) else Y_BP
+    rect("Metal1", device.x - 0.3, y_bus, device.x + 0.3, device.base.top)
+    via(device.x, y_bus, "Metal1", "Metal2", 2, 1)
+hline("Metal2", -(X_CAP - 1.0), inputs[3].x + 0.35, Y_BN)
+hline("Metal2", inputs[0].x - 0.35, X_CAP - 1.0, Y_BP)
+
+# coupling caps and their bias resistors
+for side, names in SIDES.items():
+    size = MIXER[names["cin"]]
+    width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
+    x_inner = side * X_CAP
+    x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
+    cin = Mim(x_mim, Y_INPUT - length / 2, size)
+    label("TopMetal1", names["input"], cin.top.center().x, cin.top.center().y)
+    y_bus = Y_BN if side < 0 else Y_BP
+    via(side * (X_CAP - 1.0), y_bus, "Metal2", "Metal5")
+    hline("Metal5", side * (X_CAP + 0.5), side * (X_CAP - 1.35), y_bus, 0.7)
+
+    size = MIXER[names["clo"]]
+    width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
+    x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
+    clo = Mim(x_mim, Y_QUAD - length / 2, size)
+    hline("Metal5", side * (X_CAP + 0.5), side * (HALF_QUAD + 0.65), Y_LO_BASE, 0.7)
+    SIDES[side]["clo_box"] = clo
+
+    # vcm_in bias, turned, under the input row
+    size = MIXER[names["rb"]]
+    length = float(size["l"].rstrip("u"))
+    bias = Resistor("rppd", side * (inputs[-1].box.right - 2.0) + (0 if side < 0 else length), Y_INPUT - 9.5, size, turned=True)
+    inner, outer = (bias.ends[1], bias.ends[0]) if side < 0 else (bias.ends[0], bias.ends[1])
+    via(inner.center().x, inner.center().y, "Metal1", "Metal2", 1, 2)
+    x_stub = inner.center().x
+    vline("Metal2", x_stub, inner.center().y, y_bus + 0.3, 0.5)
+    via(outer.center().x, outer.center().y, "Metal1", "Metal4", 1, 2)
+    SIDES[side]["vcm_in"] = outer.center()
+
+    # vcm_lo bias, turned, between input row and quad
+    size = MIXER[names["rq"]]
+    length = float(size["l"].rstrip("u"))
+    bias = Resistor("rppd", side * (HALF_QUAD - 0.5) + (0 if side < 0 else length), Y_QUAD - 8.5, size, turned=True)
+    outer, inner = (bias.ends[0], bias.ends[1]) if side < 0 else (bias.ends[1], bias.ends[0])
+    rect("Metal1", outer.left, outer.bottom, outer.right, Y_LO_BASE)
+    hline("Metal1", outer.center().x, side * (HALF_QUAD + 1.0), Y_LO_BASE, 0.6)
+    SIDES[side]["vcm_lo"] = inner.center()
+
+hline("Metal4", SIDES[-1]["vcm_in"].x, SIDES[1]["vcm_in"].x, SIDES[1]["vcm_in"].y, 0.6)
+label("Metal4", "vcm_in", 0, SIDES[1]["vcm_in"].y)
+hline("Metal1", SIDES[-1]["vcm_lo"].x, SIDES[1]["vcm_lo"].x, SIDES[1]["vcm_lo"].y, 0.6)
+label("Metal1", "vcm_lo", 0, SIDES[1]["vcm_lo"].y)
+
+
+def standing(kind, x, y, params):
+    """A resistor along y, centred on x, its body starting at y."""
+    return Resistor(kind, x - float(params["w"].rstrip("u")) / 2, y, params)
+
+
+def tap_resistor(end, upper, columns=2, rows=1):
+    via(end.center().x, end.center().y, "Metal1", upper, columns, rows)
+    return end.center()
+
+
+# TIA pair, feedback and loads
+WIDTH_TIA = npn_width(emitters(TIA, "XQA"))
+X_TIA = HALF_QUAD - WIDTH_TIA / 2 - 1.0
+X_FOLLOWER = X_CAP + 12.7 + 2.5 + npn_width(emitters(SHIFTER, "XQ1P")) / 2
+X_EDGE = X_FOLLOWER + npn_width(emitters(SHIFTER, "XQ1P")) / 2 + 5.5
+Y_FINGERS = (Y_INPUT + 8.0, Y_QUAD + 8.5)
+Y_CONE, Y_CTWO = Y_TOP + 1.5, Y_TOP + 2.5
+
+for side, names in SIDES.items():
+    amplifier = Npn(side * X_TIA, Y_TIA, emitters(TIA, names["pair"]))
+    riser = side * abs(quad[0].x)
+    x, y_mix = base_tap(amplifier, "Metal3", x=riser)
+    vline("Metal3", riser, Y_MIXP if side < 0 else Y_MIXN, y_mix + 0.3)
+
+    # collector hub: R_C above, R_F, C_F and the follower to the side
+    size = TIA[names["rc"]]
+    load = standing("rppd", amplifier.x, amplifier.box.top + 1.0, size)
+    rect("Metal1", amplifier.x - 1.0, amplifier.collector.top - 0.1, amplifier.x + 1.0, load.ends[0].top)
+    vcc_taps = [tap_resistor(load.ends[1], "Metal3")]
+
+    x_feedback = amplifier.box.left - 3.5 if side < 0 else amplifier.box.right + 3.5
+    size = TIA[names["rf"]]
+    feedback = standing("rppd", x_feedback, y_mix + 0.28, size)
+    tap_resistor(feedback.ends[0], "Metal3")
+    y_tia = tap_resistor(feedback.ends[1], "Metal4").y
+    x_hub = amplifier.x + side * 2.2
+    rect("Metal1", x_hub + side * 0.45, amplifier.collector.top - 0.1, amplifier.x, y_tia + 0.35)
+    via(x_hub, y_tia, "Metal1", "Metal4")
+
+    x_load = x_feedback + side * 3.5
+    size = MIXER[names["rl"]]
+    mixer_load = standing("rppd", x_load, y_mix + 0.28, size)
+    tap_resistor(mixer_load.ends[0], "Metal3")
+    vcc_taps.append(tap_resistor(mixer_load.ends[1], "Metal3"))
+
+    size = TIA[names["cf"]]
+    width = float(size["w"].rstrip("u"))
+    x_cf = x_load + side * (2.0 + 0.6 + width / 2)
+    capacitor = Mim(x_cf - width / 2, Y_TIA - width / 2, size)
+    via(x_cf, y_mix, "Metal3", "Metal5")
+    vline("Metal5", x_cf, y_mix, capacitor.bottom.bottom + 0.3, 0.7)
+    via(x_cf, y_tia, "Metal4", "TopMetal1", 1, 1)
+    vline("TopMetal1", x_cf, capacitor.top.bottom, y_tia + 0.8, 1.64)
+    hline("Metal3", riser, x_cf, y_mix)
+    names["tia_y"] = y_tia
+
+    # first follower, above the second
+    first = Npn(side * X_FOLLOWER, Y_TIA, emitters(SHIFTER, names["first"]))
+    second = Npn(side * X_FOLLOWER, Y_QUAD, emitters(SHIFTER, names["second"]))
+    x_base, y_base = base_tap(first, "Metal4")
+    x_drop = first.x - side * (first.box.width() / 2 - 0.5)
+    hline("Metal4", x_hub, x_drop, y_tia)
+    vline("Metal4", x_drop, y_base, y_tia)
+    hline("Metal4", x_base, x_drop, y_base)
+
+    # midn: first follower emitter, its sink, the second follower's base and the port
+    x, y = emitter_tap(first, "Metal3")
+    x_mid = first.x + side * (first.box.width() / 2 + 0.8)
+    hline("Metal3", x, x_mid, y)
+    x_base, y_base = base_tap(second, "Metal3")
+    vline("Metal3", x_mid, y_base - 0.25, y + 0.25)
+    hline("Metal3", x_base, x_mid, y_base)
+    label("Metal3", names["mid"], x_mid, (y + y_base) / 2)
+    x_sink = first.x + side * (first.box.width() / 2 + 3.0)
+    size = SHIFTER[names["first_sink"]]
+    sink = standing("rppd", x_sink, Y_FINGERS[1] + 0.28, size)
+    hline("Metal3", x_mid, x_sink, tap_resistor(sink.ends[1], "Metal3").y)
+    rect("Metal1", sink.ends[0].left, Y_FINGERS[1] - 0.3, sink.ends[0].right, sink.ends[0].top)
+
+    # lon: second follower emitter to the coupling cap's top plate and its sink
+    via(second.x, second.y, "Metal2", "TopMetal1", 2, 2)
+    clo = names["clo_box"]
+    hline("TopMetal1", second.x, clo.top.center().x, second.y, 1.64)
+    size = SHIFTER[names["second_sink"]]
+    length = float(size["l"].rstrip("u"))
+    sink = standing("rppd", x_sink, second.y - length - 0.28, size)
+    tap_resistor(sink.ends[1], "Metal2")
+    hline("Metal2", second.emitter.left if side < 0 else second.emitter.right, x_sink, sink.ends[1].center().y, 0.6)
+    names["second_sink_end"] = sink.ends[0]
+
+    # follower collectors: cone on Metal3 then Metal4, ctwo on Metal4 then Metal5
+    x, y = collector_tap(first, "Metal3")
+    vline("Metal3", x, y, Y_CONE + 0.3)
+    via(x, Y_CONE, "Metal3", "Metal4", 2, 1)
+    x, y = collector_tap(second, "Metal4")
+    x_ctwo = second.x + side * (second.box.width() / 2 + 1.6)
+    hline("Metal4", x, x_ctwo, y)
+    vline("Metal4", x_ctwo, y - 0.25, Y_CTWO + 0.3)
+    via(x_ctwo, Y_CTWO, "Metal4", "Metal5", 2, 1)
+    names["cone_x"], names["ctwo_x"] = first.x, x_ctwo
+
+    for point in vcc_taps:
+        vline("Metal3", point.x, point.y, Y_VCC)
+    names["amplifier"], names["hub"] = amplifier, x_hub
+
+# output cap across the TIA
+size = TIA["XCOUT"]
+width = float(size["w"].rstrip("u"))
+output = Mim(-width / 2, Y_TIA + 3.0 - width / 2, size)
+y_tia = SIDES[-1]["tia_y"]
+hline("Metal4", SIDES[-1]["hub"], -width / 2 + 0.4, y_tia)
+via(-width / 2 + 0.4, y_tia, "Metal4", "Metal5", 2, 2)
+hline("Metal4", SIDES[1]["hub"], width / 2 + 2.0, y_tia)
+via(width / 2 + 2.0, y_tia, "Metal4", "TopMetal1", 1, 1)
+hline("TopMetal1", 0, width / 2 + 2.0, y_tia, 1.64)
+
+# TIA tail: te down the axis to R_S beside the reference
+for side in SIDES:
+    emitter_tap(SIDES[side]["amplifier"], "Metal3")
+hline("Metal3", SIDES[-1]["amplifier"].x, SIDES[1]["amplifier"].x, Y_TIA, 1.5)
+via(0, Y_TIA, "Metal3", "Metal5", 3, 3)
+Y_TE = Y_TAIL + 6.0
+vline("Metal5", 0, Y_TE - TAIL / 2, Y_TIA + 0.5, TAIL)
+size = TIA["XRS"]
+length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
+series = Resistor("rppd", reference.box.right + 1.0 + length + 0.61, Y_TAIL - width / 2, size, turned=True)
+x_te = series.ends[1].center().x
+hline("Metal5", 0, x_te + 0.35, Y_TE, TAIL)
+via(x_te, Y_TAIL, "Metal1", "Metal5", 1, int(width / 0.5))
+rect("Metal5", x_te - 0.35, Y_TAIL, x_te + 0.35, Y_TE)
+x, y = collector_tap(tia_tail, "Metal2", columns=4)
+via(series.ends[0].center().x, y, "Metal1", "Metal2", 1, 2)
+hline("Metal2", x, series.ends[0].center().x + 0.2, y, 1.0)
+
+# shifter's diode and collector resistors under the vcc rail
+diode = Npn(0, Y_TOP, emitters(SHIFTER, "XQD"))
+x, y = collector_tap(diode, "Metal3", columns=4)
+vline("Metal3", x, y, Y_VCC, 2.0)
+x_tie = diode.base.left - 0.6
+rect("Metal1", x_tie - 0.2, diode.base.bottom, diode.base.left + 0.1, diode.base.top)
+rect("Metal1", x_tie - 0.2, diode.collector.bottom, diode.collector.left + 0.1, diode.collector.top)
+vline("Metal1", x_tie, diode.base.bottom, diode.collector.top, 0.4)
+
+size = SHIFTER["XRCONE"]
+length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
+x_right = diode.box.left - 2.6
+upper = Resistor("rsil", x_right, Y_TOP - width / 2, size, turned=True)
+point = tap_resistor(upper.ends[1], "Metal3", 1, 2)
+vline("Metal3", point.x, point.y, Y_VCC, 1.0)
+point = tap_resistor(upper.ends[0], "Metal4", 1, 2)
+vline("Metal4", point.x, point.y, Y_CONE + 0.3)
+
+size = SHIFTER["XRCTWO"]
+length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
+lower = Resistor("rsil", diode.box.right + 1.6 + length, Y_TOP - width / 2, size, turned=True)
+point = tap_resistor(lower.ends[0], "Metal2", 1, 2)
+rect("Metal2", diode.emitter.left, diode.emitter.bottom, point.x + 0.2, diode.emitter.top)
+point = tap_resistor(lower.ends[1], "Metal5", 1, 2)
+vline("Metal5", point.x, point.y, Y_CTWO + 0.3)
+
+hline("Metal4", -SIDES[1]["cone_x"] - 0.35, SIDES[1]["cone_x"] + 0.35, Y_CONE)
+hline("Metal5", SIDES[-1]["ctwo_x"] - 0.35, SIDES[1]["ctwo_x"] + 0.35, Y_CTWO)
+
+# supplies
+for metal in ("Metal2", "Metal3"):
+    hline(metal, -(X_EDGE - 2.5), X_EDGE - 2.5, Y_VCC, RAIL)
+label("Metal3", "vcc", 0, Y_VCC)
+for metal in ("Metal1", "Metal2", "Metal3"):
+    hline(metal, -X_EDGE - 1.5, X_EDGE + 1.5, Y_VEE, RAIL)
+    hline(metal, -X_EDGE - 1.5, X_EDGE + 1.5, Y_VEE_TOP, 4.0)
+    for side in SIDES:
+        vline(metal, side * X_EDGE, Y_VEE, Y_VEE_TOP, 3.0)
+for x in (-X_EDGE, X_EDGE):
+    for y in (Y_VEE, Y_VEE_TOP):
+        via(x, y, "Metal1", "Metal3", 3, 3)
+label("Metal1", "vee", 0, Y_VEE)
+for side, names in SIDES.items():
+    end = names["second_sink_end"]
+    rect("Metal1", end.left, end.bottom, side * X_EDGE, end.top)
+    for y in Y_FINGERS:
+        hline("Metal1", side * X_EDGE, side * (HALF_QUAD + 0.6), y, 0.6)
+
+# substrate ties
+ties = []
+for side, names in SIDES.items():
+    x_row_end = side * (inputs[-1].box.right + 0.9)
+    ties.append((x_row_end, Y_INPUT + 2.5, Y_FINGERS[0]))
+    ties.append((side * (HALF_QUAD + 0.9), Y_QUAD + 2.5, Y_FINGERS[1]))
+    ties.append((side * (X_TIA + WIDTH_TIA / 2 + 0.9), Y_TIA - 2.0, Y_FINGERS[1]))
+    x_follower = side * (X_FOLLOWER + npn_width(emitters(SHIFTER, names["first"])) / 2 + 0.9)
+    ties.append((x_follower, Y_TIA + 2.0, None))
+    ties.append((x_follower, Y_QUAD + 2.0, None))
+for x, y, finger in ties:
+    ptap(x, y)
+    if finger is None:
+        hline("Metal1", x, (1 if x > 0 else -1) * X_EDGE, y, 0.6)
+    else:
+        vline("Metal1", x, y, finger, 0.6)
+for x in (tail_sinks[0].left - 0.9, (tail_sinks[0].right + tail_sinks[1].left) / 2, (tail_sinks[1].right + tail_sinks[2].left) / 2):
+    ptap(x, Y_VEE + RAIL / 2 + 1.4)
+    vline("Metal1", x, Y_VEE, Y_VEE + RAIL / 2 + 1.4, 0.6)
+ptap(diode.box.left - 0.9, Y_TOP + 2.0)
+vline("Metal1", diode.box.left - 0.9, Y_TOP + 2.0, Y_VEE_TOP, 0.6)
+
+# output
+target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/loop.gds"
+target.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(target))

@@ -1,7 +1,6 @@
 # espmiller loop layout: mixer, TIA and level shifter as one cell
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -16,7 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 LABEL = 25
 PIN_PITCH = 1.85  # npn13G2 emitter pitch
+# widths for at most 1 mA, about 2 mA and a tail; Metal2 to Metal5 carry 2 mA/um and a via 0.4 mA
 SIGNAL = 0.5
+BRANCH = 1.0
 TAIL = 3.0
 RAIL = 6.0
 GRID = 0.005
@@ -142,27 +143,23 @@ def ptap(x, y):
     rect("Metal1", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
 
 
-def mirrored(x, side):
-    return x if side < 0 else -x
-
-
 # rows and columns, in um
 Y_TAIL = 0.0
-Y_INPUT = 17.0
-Y_QUAD = 35.0
-Y_TIA = 51.0
-Y_TOP = 61.0
-Y_VCC = 68.0
+Y_INPUT = 18.5
+Y_QUAD = Y_INPUT + 9.6
+Y_TIA = Y_QUAD + 10.2
+Y_TOP = Y_TIA + 10.0
+Y_VCC = Y_TIA + 17.0
 Y_VEE = -9.0
-Y_VEE_TOP = 74.0
+Y_VEE_TOP = Y_TIA + 23.0
 
-QUAD = [("XQ6", "mixp", "qn", "eb"), ("XQ4", "mixn", "qn", "ea"), ("XQ3", "mixp", "qp", "ea"), ("XQ5", "mixn", "qp", "eb")]
-SIDES = {-1: dict(input="inn", base="bn", lo="qn", loop="lon", mid="midn", tia="tian", mix="mixp",
-                  cin="XCINN", rb="XRBN", clo="XCLON", rq="XRQN", rl="XRLP", pair="XQA", rc="XRCA", rf="XRFA",
-                  cf="XCFA", first="XQ1N", first_sink="XR1N", second="XQ2N", second_sink="XR2N"),
-         1: dict(input="inp", base="bp", lo="qp", loop="lop", mid="midp", tia="tiap", mix="mixn",
-                 cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB", rc="XRCB", rf="XRFB",
-                 cf="XCFB", first="XQ1P", first_sink="XR1P", second="XQ2P", second_sink="XR2P")}
+# quad from left to right with its collector nets: qn on the left pair, qp on the right, ea inside, eb outside
+QUAD = [("XQ6", "mixp"), ("XQ4", "mixn"), ("XQ3", "mixp"), ("XQ5", "mixn")]
+# the left half carries inn, bn, qn, mixp, tian, midn and lon
+SIDES = {-1: dict(input="inn", mid="midn", cin="XCINN", rb="XRBN", clo="XCLON", rq="XRQN", rl="XRLP", pair="XQA",
+                  rc="XRCA", rf="XRFA", cf="XCFA", first="XQ1N", first_sink="XR1N", second="XQ2N", second_sink="XR2N"),
+         1: dict(input="inp", mid="midp", cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB",
+                 rc="XRCB", rf="XRFB", cf="XCFB", first="XQ1P", first_sink="XR1P", second="XQ2P", second_sink="XR2P")}
 
 
 def row(names, y):
@@ -176,10 +173,10 @@ def row(names, y):
     return devices
 
 
-def collector_tap(device, upper, height=1.2, columns=2):
-    """Metal1 above the collector bar and a via stack on it; returns the via's centre."""
+def collector_tap(device, upper, height=1.2, columns=2, x=None):
+    """Metal1 above the collector bar and a via stack on it, at x if the bar reaches it; returns the via's centre."""
     box = device.collector
-    x = device.x
+    x = device.x if x is None else min(max(x, box.left + 0.35), box.right - 0.35)
     rect("Metal1", x - 0.6, box.top - 0.1, x + 0.6, box.top + height)
     via(x, box.top + height - 0.35, "Metal1", upper, columns)
     return x, box.top + height - 0.35
@@ -196,6 +193,21 @@ def base_tap(device, upper, depth=1.2, x=None):
 def emitter_tap(device, upper, columns=2):
     via(device.x, device.y, "Metal2", upper, columns)
     return device.x, device.y
+
+
+def tongue(resistor, index, upper, reach=0.8):
+    """Metal1 beyond one end of a resistor with a via array two deep, for a current of a few mA."""
+    end = resistor.ends[index]
+    outward = 1 if index else -1
+    if end.width() > end.height():
+        y = end.center().y + outward * reach / 2
+        rect("Metal1", end.left, end.center().y, end.right, y + outward * reach / 2)
+        via(end.center().x, y, "Metal1", upper, max(1, int((end.width() - 0.12) / 0.41)), 2)
+        return db.DPoint(end.center().x, y)
+    x = end.center().x + outward * reach / 2
+    rect("Metal1", end.center().x, end.bottom, x + outward * reach / 2, end.top)
+    via(x, end.center().y, "Metal1", upper, 2, max(1, int((end.height() - 0.12) / 0.41)))
+    return db.DPoint(x, end.center().y)
 
 
 # mixer tail
@@ -216,14 +228,15 @@ for device, cell, name in ((tail_source, MIXER, "XRET"), (tia_tail, TIA, "XRET")
     tail_sinks.append(sink.box)
 
 # bias inputs of the tails
-hline("Metal1", -30, tail_source.base.right, tail_source.base.center().y, tail_source.base.height())
-label("Metal1", "vbn", -29, tail_source.base.center().y)
+hline("Metal1", tail_source.box.left - 1.5, tail_source.base.right, tail_source.base.center().y, tail_source.base.height())
+label("Metal1", "vbn", tail_source.box.left - 1.2, tail_source.base.center().y)
 hline("Metal1", tia_tail.base.left, reference.base.right + 0.8, tia_tail.base.center().y, tia_tail.base.height())
 hline("Metal1", reference.collector.left, reference.base.right + 0.8, reference.collector.center().y, reference.collector.height())
 vline("Metal1", reference.base.right + 0.6, reference.base.bottom, reference.collector.top, 0.4)
 label("Metal1", "itia", reference.base.right + 0.6, reference.y)
 
-# input pair, split for common centroid: Q2 Q1 Q1 Q2
+# input pair, each device in two halves for common centroid: Q2 Q1 Q1 Q2. With an odd Nx the larger
+# halves go left, which leaves the centroids a third of a unit apart.
 pair = [emitters(MIXER, "XQ2"), emitters(MIXER, "XQ1")]
 inputs = row([("XQ2", (pair[0] + 1) // 2), ("XQ1", (pair[1] + 1) // 2), ("XQ1", pair[1] // 2), ("XQ2", pair[0] // 2)], Y_INPUT)
 rect("Metal2", inputs[0].emitter.left, inputs[0].emitter.bottom, inputs[-1].emitter.right, inputs[0].emitter.top)
@@ -237,22 +250,24 @@ vline("Metal3", 0, y - 0.3, Y_INPUT + 0.3, TAIL)
 quad = row([(name, emitters(MIXER, name)) for name, *_ in QUAD], Y_QUAD)
 
 # quad emitters to input collectors: ea inside, eb outside
-Y_EA, Y_EB = Y_INPUT + 5.6, Y_INPUT + 6.8
+Y_EA, Y_EB = Y_INPUT + 3.2, Y_INPUT + 4.6
 for net, y_bus, outer in (("ea", Y_EA, False), ("eb", Y_EB, True)):
     drops = [quad[0], quad[3]] if outer else [quad[1], quad[2]]
     rises = [inputs[0], inputs[3]] if outer else [inputs[1], inputs[2]]
     xs = []
     for device in drops:
         x, y = emitter_tap(device, "Metal3")
-        vline("Metal3", x, y_bus - 0.3, y)
+        vline("Metal3", x, y_bus - 0.3, y, BRANCH)
         xs.append(x)
-    for device in rises:
-        x, y = collector_tap(device, "Metal3")
-        vline("Metal3", x, y, y_bus + 0.3)
-        xs.append(x)
+    # each collector rises as near its quad drop as the bar allows, and one via takes both where they meet
+    for device, above in zip(rises, drops):
+        x, y = collector_tap(device, "Metal3", x=above.x)
+        vline("Metal3", x, y, y_bus + 0.3, BRANCH)
+        if abs(x - above.x) > BRANCH:
+            xs.append(x)
     for x in xs:
-        via(x, y_bus, "Metal3", "Metal4", 2, 1)
-    hline("Metal4", min(xs) - 0.35, max(xs) + 0.35, y_bus)
+        via(x, y_bus, "Metal3", "Metal4", 2, 2)
+    hline("Metal4", min(xs) - 0.35, max(xs) + 0.35, y_bus, BRANCH)
 
 # quad bases: qn on the left pair, qp on the right pair
 HALF_QUAD = quad[-1].box.right
@@ -266,14 +281,14 @@ for side, (first, second) in ((-1, (quad[0], quad[1])), (1, (quad[2], quad[3])))
     via(side * (HALF_QUAD + 1.0), Y_LO_BASE, "Metal1", "Metal5")
 
 # quad collectors: mixp from Q6 and Q3, mixn from Q4 and Q5
-Y_MIXP, Y_MIXN = Y_QUAD + 4.6, Y_QUAD + 5.8
+Y_MIXP, Y_MIXN = Y_QUAD + 3.9, Y_QUAD + 5.3
 for (name, net, *_), device in zip(QUAD, quad):
     y_bus = Y_MIXP if net == "mixp" else Y_MIXN
     x, y = collector_tap(device, "Metal2")
     vline("Metal2", x, y, y_bus + 0.3, 0.7)
-    via(x, y_bus, "Metal2", "Metal3", 2, 1)
-hline("Metal3", quad[0].x - 0.35, quad[2].x + 0.35, Y_MIXP)
-hline("Metal3", quad[1].x - 0.35, quad[3].x + 0.35, Y_MIXN)
+    via(x, y_bus, "Metal2", "Metal3", 2, 2)
+hline("Metal3", quad[0].x - 0.35, quad[2].x + 0.35, Y_MIXP, BRANCH)
+hline("Metal3", quad[1].x - 0.35, quad[3].x + 0.35, Y_MIXN, BRANCH)
 
 # input bases: bn on the outer units, bp on the inner ones, buses of equal length
 Y_BP, Y_BN = Y_INPUT - 4.0, Y_INPUT - 5.2
@@ -290,7 +305,7 @@ for side, names in SIDES.items():
     width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
     x_inner = side * X_CAP
     x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
-    cin = Mim(x_mim, Y_INPUT - length / 2, size)
+    cin = Mim(x_mim, Y_INPUT - 4.5 - length / 2, size)
     label("TopMetal1", names["input"], cin.top.center().x, cin.top.center().y)
     y_bus = Y_BN if side < 0 else Y_BP
     via(side * (X_CAP - 1.0), y_bus, "Metal2", "Metal5")
@@ -317,7 +332,9 @@ for side, names in SIDES.items():
     # vcm_lo bias, turned, between input row and quad
     size = MIXER[names["rq"]]
     length = float(size["l"].rstrip("u"))
-    bias = Resistor("rppd", side * (HALF_QUAD - 0.5) + (0 if side < 0 else length), Y_QUAD - 8.5, size, turned=True)
+    width = float(size["w"].rstrip("u"))
+    y_gap = (inputs[0].box.top + quad[0].box.bottom) / 2
+    bias = Resistor("rppd", side * (HALF_QUAD - 0.5) + (0 if side < 0 else length), y_gap - width / 2, size, turned=True)
     outer, inner = (bias.ends[0], bias.ends[1]) if side < 0 else (bias.ends[1], bias.ends[0])
     rect("Metal1", outer.left, outer.bottom, outer.right, Y_LO_BASE)
     hline("Metal1", outer.center().x, side * (HALF_QUAD + 1.0), Y_LO_BASE, 0.6)
@@ -342,22 +359,22 @@ def tap_resistor(end, upper, columns=2, rows=1):
 # TIA pair, feedback and loads
 WIDTH_TIA = npn_width(emitters(TIA, "XQA"))
 X_TIA = HALF_QUAD - WIDTH_TIA / 2 - 1.0
-X_FOLLOWER = X_CAP + 12.7 + 2.5 + npn_width(emitters(SHIFTER, "XQ1P")) / 2
+X_FOLLOWER = X_CAP + float(MIXER["XCLOP"]["w"].rstrip("u")) + 1.2 + 2.5 + npn_width(emitters(SHIFTER, "XQ1P")) / 2
 X_EDGE = X_FOLLOWER + npn_width(emitters(SHIFTER, "XQ1P")) / 2 + 5.5
-Y_FINGERS = (Y_INPUT + 8.0, Y_QUAD + 8.5)
-Y_CONE, Y_CTWO = Y_TOP + 1.5, Y_TOP + 2.5
+Y_FINGER = Y_QUAD + 6.4
+Y_CONE, Y_CTWO = Y_TOP + 1.3, Y_TOP + 3.1
 
 for side, names in SIDES.items():
     amplifier = Npn(side * X_TIA, Y_TIA, emitters(TIA, names["pair"]))
     riser = side * abs(quad[0].x)
     x, y_mix = base_tap(amplifier, "Metal3", x=riser)
-    vline("Metal3", riser, Y_MIXP if side < 0 else Y_MIXN, y_mix + 0.3)
+    vline("Metal3", riser, Y_MIXP if side < 0 else Y_MIXN, y_mix + 0.3, BRANCH)
 
     # collector hub: R_C above, R_F, C_F and the follower to the side
     size = TIA[names["rc"]]
     load = standing("rppd", amplifier.x, amplifier.box.top + 1.0, size)
     rect("Metal1", amplifier.x - 1.0, amplifier.collector.top - 0.1, amplifier.x + 1.0, load.ends[0].top)
-    vcc_taps = [tap_resistor(load.ends[1], "Metal3")]
+    vcc_taps = [tongue(load, 1, "Metal3")]
 
     x_feedback = amplifier.box.left - 3.5 if side < 0 else amplifier.box.right + 3.5
     size = TIA[names["rf"]]
@@ -371,8 +388,9 @@ for side, names in SIDES.items():
     x_load = x_feedback + side * 3.5
     size = MIXER[names["rl"]]
     mixer_load = standing("rppd", x_load, y_mix + 0.28, size)
-    tap_resistor(mixer_load.ends[0], "Metal3")
-    vcc_taps.append(tap_resistor(mixer_load.ends[1], "Metal3"))
+    point = tongue(mixer_load, 0, "Metal3")
+    vline("Metal3", point.x, point.y, y_mix, BRANCH)
+    vcc_taps.append(tongue(mixer_load, 1, "Metal3"))
 
     size = TIA[names["cf"]]
     width = float(size["w"].rstrip("u"))
@@ -382,7 +400,8 @@ for side, names in SIDES.items():
     vline("Metal5", x_cf, y_mix, capacitor.bottom.bottom + 0.3, 0.7)
     via(x_cf, y_tia, "Metal4", "TopMetal1", 1, 1)
     vline("TopMetal1", x_cf, capacitor.top.bottom, y_tia + 0.8, 1.64)
-    hline("Metal3", riser, x_cf, y_mix)
+    hline("Metal3", riser, x_load, y_mix, BRANCH)
+    hline("Metal3", x_load, x_cf, y_mix)
     names["tia_y"] = y_tia
 
     # first follower, above the second
@@ -395,18 +414,19 @@ for side, names in SIDES.items():
     hline("Metal4", x_base, x_drop, y_base)
 
     # midn: first follower emitter, its sink, the second follower's base and the port
-    x, y = emitter_tap(first, "Metal3")
+    x, y = emitter_tap(first, "Metal3", 3)
     x_mid = first.x + side * (first.box.width() / 2 + 0.8)
-    hline("Metal3", x, x_mid, y)
+    hline("Metal3", x, x_mid, y, BRANCH)
     x_base, y_base = base_tap(second, "Metal3")
-    vline("Metal3", x_mid, y_base - 0.25, y + 0.25)
     hline("Metal3", x_base, x_mid, y_base)
     label("Metal3", names["mid"], x_mid, (y + y_base) / 2)
     x_sink = first.x + side * (first.box.width() / 2 + 3.0)
     size = SHIFTER[names["first_sink"]]
-    sink = standing("rppd", x_sink, Y_FINGERS[1] + 0.28, size)
-    hline("Metal3", x_mid, x_sink, tap_resistor(sink.ends[1], "Metal3").y)
-    rect("Metal1", sink.ends[0].left, Y_FINGERS[1] - 0.3, sink.ends[0].right, sink.ends[0].top)
+    sink = standing("rppd", x_sink, Y_FINGER + 0.28, size)
+    y_sink = tongue(sink, 1, "Metal3").y
+    hline("Metal3", x_mid, x_sink, y_sink, BRANCH)
+    vline("Metal3", x_mid, y_base - 0.25, max(y, y_sink) + 0.5, BRANCH)
+    rect("Metal1", sink.ends[0].left, Y_FINGER - 0.3, sink.ends[0].right, sink.ends[0].top)
 
     # lon: second follower emitter to the coupling cap's top plate and its sink
     via(second.x, second.y, "Metal2", "TopMetal1", 2, 2)
@@ -414,24 +434,24 @@ for side, names in SIDES.items():
     hline("TopMetal1", second.x, clo.top.center().x, second.y, 1.64)
     size = SHIFTER[names["second_sink"]]
     length = float(size["l"].rstrip("u"))
-    sink = standing("rppd", x_sink, second.y - length - 0.28, size)
-    tap_resistor(sink.ends[1], "Metal2")
-    hline("Metal2", second.emitter.left if side < 0 else second.emitter.right, x_sink, sink.ends[1].center().y, 0.6)
+    sink = standing("rppd", x_sink, second.y - length - 1.0, size)
+    point = tongue(sink, 1, "Metal2")
+    hline("Metal2", second.emitter.left if side < 0 else second.emitter.right, x_sink, point.y, BRANCH)
     names["second_sink_end"] = sink.ends[0]
 
     # follower collectors: cone on Metal3 then Metal4, ctwo on Metal4 then Metal5
     x, y = collector_tap(first, "Metal3")
-    vline("Metal3", x, y, Y_CONE + 0.3)
-    via(x, Y_CONE, "Metal3", "Metal4", 2, 1)
+    vline("Metal3", x, y, Y_CONE + 0.5, BRANCH)
+    via(x, Y_CONE, "Metal3", "Metal4", 2, 2)
     x, y = collector_tap(second, "Metal4")
     x_ctwo = second.x + side * (second.box.width() / 2 + 1.6)
-    hline("Metal4", x, x_ctwo, y)
-    vline("Metal4", x_ctwo, y - 0.25, Y_CTWO + 0.3)
-    via(x_ctwo, Y_CTWO, "Metal4", "Metal5", 2, 1)
+    hline("Metal4", x, x_ctwo, y, BRANCH)
+    vline("Metal4", x_ctwo, y - 0.5, Y_CTWO + 0.5, BRANCH)
+    via(x_ctwo, Y_CTWO, "Metal4", "Metal5", 2, 2)
     names["cone_x"], names["ctwo_x"] = first.x, x_ctwo
 
     for point in vcc_taps:
-        vline("Metal3", point.x, point.y, Y_VCC)
+        vline("Metal3", point.x, point.y, Y_VCC, 1.5)
     names["amplifier"], names["hub"] = amplifier, x_hub
 
 # output cap across the TIA
@@ -447,26 +467,26 @@ hline("TopMetal1", 0, width / 2 + 2.0, y_tia, 1.64)
 
 # TIA tail: te down the axis to R_S beside the reference
 for side in SIDES:
-    emitter_tap(SIDES[side]["amplifier"], "Metal3")
+    emitter_tap(SIDES[side]["amplifier"], "Metal3", 4)
 hline("Metal3", SIDES[-1]["amplifier"].x, SIDES[1]["amplifier"].x, Y_TIA, 1.5)
 via(0, Y_TIA, "Metal3", "Metal5", 3, 3)
-Y_TE = Y_TAIL + 6.0
+Y_TE = Y_TAIL + 5.5
 vline("Metal5", 0, Y_TE - TAIL / 2, Y_TIA + 0.5, TAIL)
 size = TIA["XRS"]
 length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
 series = Resistor("rppd", reference.box.right + 1.0 + length + 0.61, Y_TAIL - width / 2, size, turned=True)
-x_te = series.ends[1].center().x
-hline("Metal5", 0, x_te + 0.35, Y_TE, TAIL)
-via(x_te, Y_TAIL, "Metal1", "Metal5", 1, int(width / 0.5))
-rect("Metal5", x_te - 0.35, Y_TAIL, x_te + 0.35, Y_TE)
-x, y = collector_tap(tia_tail, "Metal2", columns=4)
-via(series.ends[0].center().x, y, "Metal1", "Metal2", 1, 2)
-hline("Metal2", x, series.ends[0].center().x + 0.2, y, 1.0)
+point = tongue(series, 1, "Metal5")
+hline("Metal5", 0, point.x + 0.35, Y_TE, TAIL)
+vline("Metal5", point.x, point.y, Y_TE, 0.7)
+x, y = collector_tap(tia_tail, "Metal2", columns=6)
+point = tongue(series, 0, "Metal2")
+hline("Metal2", x, point.x, y, 2.0)
+vline("Metal2", point.x, point.y, y, 0.7)
 
 # shifter's diode and collector resistors under the vcc rail
 diode = Npn(0, Y_TOP, emitters(SHIFTER, "XQD"))
 x, y = collector_tap(diode, "Metal3", columns=4)
-vline("Metal3", x, y, Y_VCC, 2.0)
+vline("Metal3", x, y, Y_VCC, TAIL)
 x_tie = diode.base.left - 0.6
 rect("Metal1", x_tie - 0.2, diode.base.bottom, diode.base.left + 0.1, diode.base.top)
 rect("Metal1", x_tie - 0.2, diode.collector.bottom, diode.collector.left + 0.1, diode.collector.top)
@@ -474,23 +494,25 @@ vline("Metal1", x_tie, diode.base.bottom, diode.collector.top, 0.4)
 
 size = SHIFTER["XRCONE"]
 length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
-x_right = diode.box.left - 2.6
+x_right = diode.box.left - 3.6
 upper = Resistor("rsil", x_right, Y_TOP - width / 2, size, turned=True)
-point = tap_resistor(upper.ends[1], "Metal3", 1, 2)
-vline("Metal3", point.x, point.y, Y_VCC, 1.0)
-point = tap_resistor(upper.ends[0], "Metal4", 1, 2)
-vline("Metal4", point.x, point.y, Y_CONE + 0.3)
+point = tongue(upper, 1, "Metal3")
+vline("Metal3", point.x, point.y, Y_VCC, TAIL)
+point = tongue(upper, 0, "Metal4")
+vline("Metal4", point.x, point.y, Y_CONE + 0.75, 1.5)
 
 size = SHIFTER["XRCTWO"]
 length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
-lower = Resistor("rsil", diode.box.right + 1.6 + length, Y_TOP - width / 2, size, turned=True)
-point = tap_resistor(lower.ends[0], "Metal2", 1, 2)
-rect("Metal2", diode.emitter.left, diode.emitter.bottom, point.x + 0.2, diode.emitter.top)
-point = tap_resistor(lower.ends[1], "Metal5", 1, 2)
-vline("Metal5", point.x, point.y, Y_CTWO + 0.3)
+lower = Resistor("rsil", diode.box.right + 3.0 + length, Y_TOP - width / 2, size, turned=True)
+point = tongue(lower, 0, "Metal2")
+rect("Metal2", diode.emitter.left, diode.emitter.bottom, point.x + 0.35, diode.emitter.top)
+# under the cone line on Metal3, then up to ctwo
+point = tongue(lower, 1, "Metal3")
+vline("Metal3", point.x, point.y, Y_CTWO, 1.5)
+via(point.x, Y_CTWO, "Metal3", "Metal5", 2, 2)
 
-hline("Metal4", -SIDES[1]["cone_x"] - 0.35, SIDES[1]["cone_x"] + 0.35, Y_CONE)
-hline("Metal5", SIDES[-1]["ctwo_x"] - 0.35, SIDES[1]["ctwo_x"] + 0.35, Y_CTWO)
+hline("Metal4", -SIDES[1]["cone_x"] - 0.5, SIDES[1]["cone_x"] + 0.5, Y_CONE, 1.5)
+hline("Metal5", SIDES[-1]["ctwo_x"] - 0.5, SIDES[1]["ctwo_x"] + 0.5, Y_CTWO, 1.5)
 
 # supplies
 for metal in ("Metal2", "Metal3"):
@@ -508,30 +530,33 @@ label("Metal1", "vee", 0, Y_VEE)
 for side, names in SIDES.items():
     end = names["second_sink_end"]
     rect("Metal1", end.left, end.bottom, side * X_EDGE, end.top)
-    for y in Y_FINGERS:
-        hline("Metal1", side * X_EDGE, side * (HALF_QUAD + 0.6), y, 0.6)
+    hline("Metal1", side * X_EDGE, side * (X_TIA + WIDTH_TIA / 2 + 0.6), Y_FINGER, 0.6)
 
-# substrate ties
+# substrate ties, each on a Metal1 path to vee
+def path(points, width=0.6):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect("Metal1", min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
 ties = []
 for side, names in SIDES.items():
-    x_row_end = side * (inputs[-1].box.right + 0.9)
-    ties.append((x_row_end, Y_INPUT + 2.5, Y_FINGERS[0]))
-    ties.append((side * (HALF_QUAD + 0.9), Y_QUAD + 2.5, Y_FINGERS[1]))
-    ties.append((side * (X_TIA + WIDTH_TIA / 2 + 0.9), Y_TIA - 2.0, Y_FINGERS[1]))
-    x_follower = side * (X_FOLLOWER + npn_width(emitters(SHIFTER, names["first"])) / 2 + 0.9)
-    ties.append((x_follower, Y_TIA + 2.0, None))
-    ties.append((x_follower, Y_QUAD + 2.0, None))
-for x, y, finger in ties:
-    ptap(x, y)
-    if finger is None:
-        hline("Metal1", x, (1 if x > 0 else -1) * X_EDGE, y, 0.6)
-    else:
-        vline("Metal1", x, y, finger, 0.6)
+    x = side * (inputs[-1].box.right + 0.9)
+    # the right one passes the TIA tail and R_S
+    detour = [(x, Y_TE - 1.0), (series.box.right + 1.0, Y_TE - 1.0), (series.box.right + 1.0, Y_VEE)] if side > 0 else [(x, Y_VEE)]
+    ties.append([(x, Y_INPUT - 2.0)] + detour)
+    x = side * (HALF_QUAD + 0.9)
+    ties.append([(x, Y_QUAD + 2.5), (x, Y_FINGER)])
+    x = side * (X_TIA + WIDTH_TIA / 2 + 0.9)
+    ties.append([(x, Y_TIA - 2.0), (x, Y_FINGER)])
+    x = side * (X_FOLLOWER + npn_width(emitters(SHIFTER, names["first"])) / 2 + 0.9)
+    ties.append([(x, Y_TIA + 3.9), (side * X_EDGE, Y_TIA + 3.9)])
+    ties.append([(x, Y_QUAD + 2.0), (side * X_EDGE, Y_QUAD + 2.0)])
 for x in (tail_sinks[0].left - 0.9, (tail_sinks[0].right + tail_sinks[1].left) / 2, (tail_sinks[1].right + tail_sinks[2].left) / 2):
-    ptap(x, Y_VEE + RAIL / 2 + 1.4)
-    vline("Metal1", x, Y_VEE, Y_VEE + RAIL / 2 + 1.4, 0.6)
-ptap(diode.box.left - 0.9, Y_TOP + 2.0)
-vline("Metal1", diode.box.left - 0.9, Y_TOP + 2.0, Y_VEE_TOP, 0.6)
+    ties.append([(x, Y_VEE + RAIL / 2 + 1.4), (x, Y_VEE)])
+ties.append([(diode.box.left - 0.9, Y_TOP + 2.0), (diode.box.left - 0.9, Y_VEE_TOP)])
+for points in ties:
+    ptap(*points[0])
+    path(points)
 
 # output
 target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/loop.gds"

@@ -154,3 +154,17 @@ def test_main_with_a_missing_include(tmp_path, cases, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main([]) == 1
     assert "nowhere.spice" in capsys.readouterr().err
+
+
+def test_npn_terminals_extracted_loop(cases):
+    # flat, as signoff extracts the drawn loop: x1/n becomes x1_n, and wiring comes as C and R lines
+    assert npn_terminals((cases / "extracted_loop.spice").read_text()) == [
+        ("xdut.xmixer_xq1", "xdut.xmixer_ea", "xdut.xmixer_bp", "xdut.xmixer_tail"),
+        ("xdut.xshifter_xqd", "vcc", "vcc", "xdut.xshifter_dc"),
+    ]
+
+
+def test_npn_terminals_extracted_device_short_of_nodes(cases):
+    text = (cases / "extracted_loop.spice").read_text().replace("xmixer_bp xmixer_tail vee npn13g2", "xmixer_tail vee npn13g2")
+    with pytest.raises(MeasurementError, match="c b e bn"):
+        npn_terminals(text)

@@ -1,0 +1,15 @@
+* loop divide: the drawn loop with the macro's bias and buffer, driver and next-stage load
+
+.include ../build/cells/bias.spice
+.include ../build/cells/buffer.spice
+.include fixture.spice
+
+.tran 0.25p 1.7n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(outp) v(outn) v(inp) v(inn) i(vcc) i(viref)
+.endc
+.end

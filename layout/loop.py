@@ -238,6 +238,8 @@ label("Metal1", "itia", reference.base.right + 0.6, reference.y)
 # input pair, each device in two halves for common centroid: Q2 Q1 Q1 Q2. With an odd Nx the larger
 # halves go left, which leaves the centroids a third of a unit apart.
 pair = [emitters(MIXER, "XQ2"), emitters(MIXER, "XQ1")]
+if min(pair) < 2:
+    sys.exit(f"loop.py: the input pair is drawn in halves and needs Nx of 2 or more, not {min(pair)}")
 inputs = row([("XQ2", (pair[0] + 1) // 2), ("XQ1", (pair[1] + 1) // 2), ("XQ1", pair[1] // 2), ("XQ2", pair[0] // 2)], Y_INPUT)
 rect("Metal2", inputs[0].emitter.left, inputs[0].emitter.bottom, inputs[-1].emitter.right, inputs[0].emitter.top)
 

@@ -361,8 +361,14 @@ def tap_resistor(end, upper, columns=2, rows=1):
 # TIA pair, feedback and loads
 WIDTH_TIA = npn_width(emitters(TIA, "XQA"))
 X_TIA = HALF_QUAD - WIDTH_TIA / 2 - 1.0
-X_FOLLOWER = X_CAP + float(MIXER["XCLOP"]["w"].rstrip("u")) + 1.2 + 2.5 + npn_width(emitters(SHIFTER, "XQ1P")) / 2
-X_EDGE = X_FOLLOWER + npn_width(emitters(SHIFTER, "XQ1P")) / 2 + 5.5
+X_FEEDBACK = X_TIA + WIDTH_TIA / 2 + 3.5
+X_LOAD = X_FEEDBACK + 3.5
+WIDTH_CF = float(TIA["XCFA"]["w"].rstrip("u"))
+X_CF = X_LOAD + 2.6 + WIDTH_CF / 2
+# followers beside the coupling caps, or beside C_F where the caps are small
+WIDTH_FOLLOWER = npn_width(emitters(SHIFTER, "XQ1P"))
+X_FOLLOWER = max(X_CAP + float(MIXER["XCLOP"]["w"].rstrip("u")) + 1.2, X_CF + WIDTH_CF / 2 + 0.6) + 2.5 + WIDTH_FOLLOWER / 2
+X_EDGE = X_FOLLOWER + WIDTH_FOLLOWER / 2 + 5.5
 Y_FINGER = Y_QUAD + 6.4
 Y_CONE, Y_CTWO = Y_TOP + 1.3, Y_TOP + 3.1
 
@@ -378,7 +384,7 @@ for side, names in SIDES.items():
     rect("Metal1", amplifier.x - 1.0, amplifier.collector.top - 0.1, amplifier.x + 1.0, load.ends[0].top)
     vcc_taps = [tongue(load, 1, "Metal3")]
 
-    x_feedback = amplifier.box.left - 3.5 if side < 0 else amplifier.box.right + 3.5
+    x_feedback = side * X_FEEDBACK
     size = TIA[names["rf"]]
     feedback = standing("rppd", x_feedback, y_mix + 0.28, size)
     tap_resistor(feedback.ends[0], "Metal3")
@@ -387,7 +393,7 @@ for side, names in SIDES.items():
     rect("Metal1", x_hub + side * 0.45, amplifier.collector.top - 0.1, amplifier.x, y_tia + 0.35)
     via(x_hub, y_tia, "Metal1", "Metal4")
 
-    x_load = x_feedback + side * 3.5
+    x_load = side * X_LOAD
     size = MIXER[names["rl"]]
     mixer_load = standing("rppd", x_load, y_mix + 0.28, size)
     point = tongue(mixer_load, 0, "Metal3")
@@ -396,7 +402,7 @@ for side, names in SIDES.items():
 
     size = TIA[names["cf"]]
     width = float(size["w"].rstrip("u"))
-    x_cf = x_load + side * (2.0 + 0.6 + width / 2)
+    x_cf = side * X_CF
     capacitor = Mim(x_cf - width / 2, Y_TIA - width / 2, size)
     via(x_cf, y_mix, "Metal3", "Metal5")
     vline("Metal5", x_cf, y_mix, capacitor.bottom.bottom + 0.3, 0.7)
@@ -433,7 +439,8 @@ for side, names in SIDES.items():
     # lon: second follower emitter to the coupling cap's top plate and its sink
     via(second.x, second.y, "Metal2", "TopMetal1", 2, 2)
     clo = names["clo_box"]
-    hline("TopMetal1", second.x, clo.top.center().x, second.y, 1.64)
+    # across the whole plate, which a small cap needs for TopMetal1's width
+    hline("TopMetal1", second.x, clo.top.right if side < 0 else clo.top.left, second.y, 1.64)
     size = SHIFTER[names["second_sink"]]
     length = float(size["l"].rstrip("u"))
     sink = standing("rppd", x_sink, second.y - length - 1.0, size)

@@ -36,7 +36,7 @@ device: build/device/ft.txt
 build/device/ft.txt: benches/device_ft.spice espmiller/device.py
 	$(PYTHON) -m espmiller.device $@
 
-sim: cells
+sim: cells layout
 	$(SIGNOFF) sim signoff/espmiller.toml divide --corner tt --at fin=56g
 
 pytest:

@@ -80,7 +80,7 @@ N 160 180 160 220 {}
 N 250 180 250 220 {}
 C {devices/iopin.sym} -600 -360 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -600 220 0 1 {name=p2 lab=vee}
-C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=3u l=33u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=3.5u l=38.7u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -320 -100 0 0 {name=l23 lab=cone}
 C {sg13g2_pr/npn13G2.sym} -400 -20 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} -120 -20 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=2}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} -60 40 0 1 {name=l8 lab=midn}
 C {sg13g2_pr/npn13G2.sym} 440 -280 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 530 -280 0 1 {name=l9 lab=vee}
 C {devices/lab_pin.sym} 460 -225 0 0 {name=l10 lab=dc}
-C {sg13g2_pr/rsil.sym} 460 -170 0 0 {name=RCTWO w=4.5u l=37.7u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 460 -170 0 0 {name=RCTWO w=6.2u l=52.4u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} 400 -100 0 0 {name=l24 lab=ctwo}
 C {sg13g2_pr/npn13G2.sym} 320 -20 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 600 -20 0 1 {name=Q2N model=npn13G2 spiceprefix=X Nx=2}

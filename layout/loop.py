@@ -1,5 +1,6 @@
 # espmiller loop layout: mixer, TIA and level shifter as one cell
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,12 +16,20 @@ ROOT = Path(__file__).resolve().parent.parent
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 LABEL = 25
 PIN_PITCH = 1.85  # npn13G2 emitter pitch
-# widths for at most 1 mA, about 2 mA and a tail; Metal2 to Metal5 carry 2 mA/um and a via 0.4 mA
 SIGNAL = 0.5
 BRANCH = 1.0
-TAIL = 3.0
 RAIL = 6.0
 GRID = 0.005
+
+# kit current limits: mA per um of metal width, mA per via
+LIMIT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+VIA_MA = 0.4
+# the PCell's collector bar is 0.24 um (Nx = 1) or 0.44 um tall; under 0.36 um Metal1 carries 0.36 mA
+NARROW_MA = 0.36
+
+# largest DC currents over tt, slow_hot, slow_cold and fast_hot (schematic operating points), mA
+CURRENT = dict(mixer_tail=3.2, input_half=0.8, quad=0.8, mixer_load=1.8, tia=3.0, tia_tail=6.0,
+               reference=0.75, cone=3.0, first=1.5, ctwo=5.2, second=2.6)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -36,6 +45,7 @@ def sizes(cell):
         words = line.split()
         if words and words[0][0] in "Xx":
             found[words[0].upper()] = dict(word.split("=", 1) for word in words if "=" in word)
+            found[words[0].upper()]["model"] = [word for word in words if "=" not in word][-1]
     return found
 
 
@@ -46,8 +56,24 @@ def emitters(cell, name):
     return int(cell[name]["Nx"])
 
 
+def micron(params, key):
+    return float(params[key].rstrip("u"))
+
+
 def npn_width(nx):
     return 6.7 + PIN_PITCH * (nx - 1)
+
+
+def width_for(metal, ma, least=SIGNAL):
+    return max(least, math.ceil(ma / LIMIT[metal] * 10 - 1e-6) / 10)
+
+
+def cuts(ma):
+    return max(1, math.ceil(ma / VIA_MA - 1e-6))
+
+
+def rows_for(ma, columns, least=2):
+    return max(least, math.ceil(cuts(ma) / columns))
 
 
 # drawing
@@ -105,6 +131,14 @@ def via(x, y, bottom, upper, columns=2, rows=2):
         rect(name, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
 
 
+def via_height(rows):
+    return 0.62 + 0.41 * (rows - 2)
+
+
+def via_width(columns):
+    return 0.62 + 0.41 * (columns - 2)
+
+
 class Npn:
     """npn13G2 centred on its emitters: collector bar above, base bar below, emitters on Metal2."""
 
@@ -120,8 +154,8 @@ class Npn:
 class Resistor:
     """rppd or rsil; ends[0] is the lower (or left, when turned) contact."""
 
-    def __init__(self, kind, x, y, params, turned=False):
-        cell = pcell(kind, w=params["w"], l=params["l"], b=0)
+    def __init__(self, x, y, params, turned=False):
+        cell = pcell(params["model"], w=params["w"], l=params["l"], b=0)
         trans = place(cell, x, y, 1 if turned else 0)
         self.ends = sorted(boxes(cell, trans, 8, 2), key=lambda box: (box.center().x, box.center().y) if turned else box.bottom)
         self.box = trans * cell.dbbox()
@@ -135,6 +169,7 @@ class Mim:
         trans = place(cell, x, y)
         self.top = boxes(cell, trans, 126, 0)[0]
         self.bottom = boxes(cell, trans, 67, 0)[0]
+        self.box = trans * cell.dbbox()
 
 
 def ptap(x, y):
@@ -143,15 +178,20 @@ def ptap(x, y):
     rect("Metal1", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
 
 
-# rows and columns, in um
+def path(points, width=0.6):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect("Metal1", min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+# rows, in um
 Y_TAIL = 0.0
 Y_INPUT = 18.5
 Y_QUAD = Y_INPUT + 9.6
 Y_TIA = Y_QUAD + 10.2
-Y_TOP = Y_TIA + 10.0
-Y_VCC = Y_TIA + 17.0
+Y_TOP = Y_TIA + 12.5
+Y_VCC = Y_TOP + 7.5
 Y_VEE = -9.0
-Y_VEE_TOP = Y_TIA + 23.0
+Y_VEE_TOP = Y_VCC + 6.0
 
 # quad from left to right with its collector nets: qn on the left pair, qp on the right, ea inside, eb outside
 QUAD = [("XQ6", "mixp"), ("XQ4", "mixn"), ("XQ3", "mixp"), ("XQ5", "mixn")]
@@ -160,6 +200,9 @@ SIDES = {-1: dict(input="inn", mid="midn", cin="XCINN", rb="XRBN", clo="XCLON", 
                   rc="XRCA", rf="XRFA", cf="XCFA", first="XQ1N", first_sink="XR1N", second="XQ2N", second_sink="XR2N"),
          1: dict(input="inp", mid="midp", cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB",
                  rc="XRCB", rf="XRFB", cf="XCFB", first="XQ1P", first_sink="XR1P", second="XQ2P", second_sink="XR2P")}
+FEEDBACK_CAPS = all(SIDES[side]["cf"] in TIA for side in SIDES)
+if not FEEDBACK_CAPS and any(SIDES[side]["cf"] in TIA for side in SIDES):
+    sys.exit("loop.py: the TIA netlist has one feedback cap; draw both or neither")
 
 
 def row(names, y):
@@ -173,13 +216,25 @@ def row(names, y):
     return devices
 
 
-def collector_tap(device, upper, height=1.2, columns=2, x=None):
-    """Metal1 above the collector bar and a via stack on it, at x if the bar reaches it; returns the via's centre."""
-    box = device.collector
-    x = device.x if x is None else min(max(x, box.left + 0.35), box.right - 0.35)
-    rect("Metal1", x - 0.6, box.top - 0.1, x + 0.6, box.top + height)
-    via(x, box.top + height - 0.35, "Metal1", upper, columns)
-    return x, box.top + height - 0.35
+def collector_tap(device, upper, ma, columns=2, x=None, height=None):
+    """Metal1 strap above the collector bar and a via stack on it, at x if the bar reaches it; returns the via's centre."""
+    bar = device.collector
+    x = device.x if x is None else min(max(x, bar.left + 0.35), bar.right - 0.35)
+    rows = rows_for(ma, columns)
+    stack = via_height(rows)
+    height = max(1.2, stack + 0.5) if height is None else height
+    # the bar carries the current of its far end to the tap; past its limit the strap covers the whole bar
+    far = ma * max(x - bar.left, bar.right - x) / bar.width()
+    carried = NARROW_MA if bar.height() < NARROW_MA else bar.height() * LIMIT["Metal1"]
+    strap = max(1.2, via_width(columns), width_for("Metal1", ma))
+    if far > carried or strap >= bar.width():
+        left, right = bar.left, bar.right
+    else:
+        left, right = max(bar.left, x - strap / 2), min(bar.right, x + strap / 2)
+    rect("Metal1", left, bar.top - 0.1, right, bar.top + height)
+    y = bar.top + height - stack / 2 - 0.05
+    via(x, y, "Metal1", upper, columns, rows)
+    return x, y
 
 
 def base_tap(device, upper, depth=1.2, x=None):
@@ -190,8 +245,8 @@ def base_tap(device, upper, depth=1.2, x=None):
     return x, box.bottom - depth + 0.35
 
 
-def emitter_tap(device, upper, columns=2):
-    via(device.x, device.y, "Metal2", upper, columns)
+def emitter_tap(device, upper, ma, columns=2):
+    via(device.x, device.y, "Metal2", upper, columns, rows_for(ma, columns, 1))
     return device.x, device.y
 
 
@@ -210,30 +265,63 @@ def tongue(resistor, index, upper, reach=0.8):
     return db.DPoint(x, end.center().y)
 
 
-# mixer tail
+def contacts(params):
+    """The kit's count of contacts across a resistor's width."""
+    return int((micron(params, "w") - 2 * 0.07 + 0.18 + 1e-6) / 0.34)
+
+
+# rsil is limited by its contacts, 0.3 mA each
+for cell, name, ma in ((SHIFTER, "XRCONE", CURRENT["cone"]), (SHIFTER, "XRCTWO", CURRENT["ctwo"]),
+                       (TIA, "XRER", CURRENT["reference"])):
+    if cell[name]["model"] == "rsil" and contacts(cell[name]) * 0.3 < ma:
+        sys.exit(f"loop.py: {name} w={cell[name]['w']} has {contacts(cell[name])} contacts a side for {ma} mA")
+
+# tail row: mixer tail, TIA tail and the TIA's reference, spaced for a tie between their sinks
+WIDTH_SINK = max(micron(MIXER["XRET"], "w"), micron(TIA["XRET"], "w")) + 0.4
 tail_source = Npn(0, Y_TAIL, emitters(MIXER, "XQT"))
-tia_tail = Npn(tail_source.box.right + npn_width(emitters(TIA, "XQT")) / 2, Y_TAIL, emitters(TIA, "XQT"))
-reference = Npn(tia_tail.box.right + npn_width(emitters(TIA, "XQR")) / 2, Y_TAIL, emitters(TIA, "XQR"))
+x = max(tail_source.box.right, WIDTH_SINK / 2) + 2.6 + max(npn_width(emitters(TIA, "XQT")), WIDTH_SINK) / 2
+tia_tail = Npn(x, Y_TAIL, emitters(TIA, "XQT"))
+x = max(tia_tail.box.right, x + WIDTH_SINK / 2) + 2.6 + npn_width(emitters(TIA, "XQR")) / 2
+reference = Npn(x, Y_TAIL, emitters(TIA, "XQR"))
 
 rail_top = Y_VEE + RAIL / 2
 tail_sinks = []
-for device, cell, name in ((tail_source, MIXER, "XRET"), (tia_tail, TIA, "XRET"), (reference, TIA, "XRER")):
-    width = float(cell[name]["w"].rstrip("u"))
-    sink = Resistor("rppd", device.x - width / 2, rail_top + 0.28, cell[name])
+for device, cell, ma in ((tail_source, MIXER, CURRENT["mixer_tail"]), (tia_tail, TIA, CURRENT["tia_tail"])):
+    width = micron(cell["XRET"], "w")
+    sink = Resistor(device.x - width / 2, rail_top + 0.28, cell["XRET"])
     pin = sink.ends[1]
-    rect("Metal1", pin.left, pin.bottom, pin.right, pin.top + 0.7)
-    y = pin.top + 0.35
-    rect("Metal2", device.emitter.left, y - 0.3, device.emitter.right, device.emitter.top)
-    via(device.x, y, "Metal1", "Metal2", max(1, int(min(width, device.emitter.width()) / 0.48)), 1)
+    rect("Metal1", pin.left, pin.bottom, pin.right, pin.top + 0.9)
+    y = pin.top + 0.45
+    rect("Metal2", device.emitter.left, y - 0.45, device.emitter.right, device.emitter.top)
+    columns = max(1, int((min(width, device.emitter.width()) - 0.2) / 0.41))
+    via(device.x, y, "Metal1", "Metal2", columns, rows_for(ma, columns))
     tail_sinks.append(sink.box)
+    # the sink's lower contact sits on the vee rail
+    end = sink.ends[0]
+    rect("Metal1", end.left, Y_VEE, end.right, end.top)
 
 # bias inputs of the tails
 hline("Metal1", tail_source.box.left - 1.5, tail_source.base.right, tail_source.base.center().y, tail_source.base.height())
 label("Metal1", "vbn", tail_source.box.left - 1.2, tail_source.base.center().y)
 hline("Metal1", tia_tail.base.left, reference.base.right + 0.8, tia_tail.base.center().y, tia_tail.base.height())
-hline("Metal1", reference.collector.left, reference.base.right + 0.8, reference.collector.center().y, reference.collector.height())
-vline("Metal1", reference.base.right + 0.6, reference.base.bottom, reference.collector.top, 0.4)
-label("Metal1", "itia", reference.base.right + 0.6, reference.y)
+# the reference's whole current comes in at itia: its 0.24 um collector bar is strapped
+ITIA = width_for("Metal1", CURRENT["reference"], 0.8)
+rect("Metal1", reference.collector.left, reference.collector.bottom, reference.base.right + 0.2 + ITIA, reference.collector.top + 0.6)
+vline("Metal1", reference.base.right + 0.2 + ITIA / 2, reference.base.bottom, reference.collector.top + 0.6, ITIA)
+label("Metal1", "itia", reference.base.right + 0.2 + ITIA / 2, reference.y)
+
+# reference emitter resistor: an rsil too long for the tail row, laid under the vee rail
+size = TIA["XRER"]
+width = micron(size, "w")
+Y_RER = Y_VEE - RAIL / 2 - 1.2 - width / 2
+emitter_resistor = Resistor(reference.x + 1.0, Y_RER - width / 2, size, turned=True)
+point = tongue(emitter_resistor, 1, "Metal4")
+rect("Metal2", reference.emitter.left, rail_top + 0.6, reference.emitter.right, reference.emitter.top)
+via(point.x, rail_top + 0.95, "Metal2", "Metal4", 2, 2)
+rect("Metal2", min(point.x - 0.35, reference.emitter.left), rail_top + 0.6, max(point.x + 0.35, reference.emitter.right), rail_top + 1.3)
+vline("Metal4", point.x, point.y - 0.35, rail_top + 1.3, 0.7)
+point = tongue(emitter_resistor, 0, "Metal1")
+rect("Metal1", point.x - 0.6, point.y - width / 2, point.x + 0.6, Y_VEE)
 
 # input pair, each device in two halves for common centroid: Q2 Q1 Q1 Q2. With an odd Nx the larger
 # halves go left, which leaves the centroids a third of a unit apart.
@@ -244,32 +332,34 @@ inputs = row([("XQ2", (pair[0] + 1) // 2), ("XQ1", (pair[1] + 1) // 2), ("XQ1", 
 rect("Metal2", inputs[0].emitter.left, inputs[0].emitter.bottom, inputs[-1].emitter.right, inputs[0].emitter.top)
 
 # tail: input pair emitters to the mixer tail's collector
-via(0, Y_INPUT, "Metal2", "Metal3", 6, 2)
-x, y = collector_tap(tail_source, "Metal3", columns=6)
+TAIL = width_for("Metal3", CURRENT["mixer_tail"])
+via(0, Y_INPUT, "Metal2", "Metal3", 6, rows_for(CURRENT["mixer_tail"], 6))
+x, y = collector_tap(tail_source, "Metal3", CURRENT["mixer_tail"], columns=6)
 vline("Metal3", 0, y - 0.3, Y_INPUT + 0.3, TAIL)
 
 # quad
 quad = row([(name, emitters(MIXER, name)) for name, *_ in QUAD], Y_QUAD)
 
-# quad emitters to input collectors: ea inside, eb outside
-Y_EA, Y_EB = Y_INPUT + 3.2, Y_INPUT + 4.6
+# quad emitters to input collectors: ea inside, eb outside, on buses 1.5 um apart
+MIX_BUS = width_for("Metal4", CURRENT["quad"], 0.6)
+Y_EA, Y_EB = Y_INPUT + 2.5, Y_INPUT + 4.8
 for net, y_bus, outer in (("ea", Y_EA, False), ("eb", Y_EB, True)):
     drops = [quad[0], quad[3]] if outer else [quad[1], quad[2]]
     rises = [inputs[0], inputs[3]] if outer else [inputs[1], inputs[2]]
     xs = []
     for device in drops:
-        x, y = emitter_tap(device, "Metal3")
+        x, y = emitter_tap(device, "Metal3", CURRENT["quad"])
         vline("Metal3", x, y_bus - 0.3, y, BRANCH)
         xs.append(x)
     # each collector rises as near its quad drop as the bar allows, and one via takes both where they meet
     for device, above in zip(rises, drops):
-        x, y = collector_tap(device, "Metal3", x=above.x)
+        x, y = collector_tap(device, "Metal3", CURRENT["input_half"], x=above.x)
         vline("Metal3", x, y, y_bus + 0.3, BRANCH)
         if abs(x - above.x) > BRANCH:
             xs.append(x)
     for x in xs:
         via(x, y_bus, "Metal3", "Metal4", 2, 2)
-    hline("Metal4", min(xs) - 0.35, max(xs) + 0.35, y_bus, BRANCH)
+    hline("Metal4", min(xs) - 0.35, max(xs) + 0.35, y_bus, MIX_BUS)
 
 # quad bases: qn on the left pair, qp on the right pair
 HALF_QUAD = quad[-1].box.right
@@ -283,64 +373,67 @@ for side, (first, second) in ((-1, (quad[0], quad[1])), (1, (quad[2], quad[3])))
     via(side * (HALF_QUAD + 1.0), Y_LO_BASE, "Metal1", "Metal5")
 
 # quad collectors: mixp from Q6 and Q3, mixn from Q4 and Q5
-Y_MIXP, Y_MIXN = Y_QUAD + 3.9, Y_QUAD + 5.3
+# the two buses overlap over the middle pair: kept 1.5 um apart
+Y_MIXP, Y_MIXN = Y_QUAD + 3.9, Y_QUAD + 6.0
 for (name, net, *_), device in zip(QUAD, quad):
     y_bus = Y_MIXP if net == "mixp" else Y_MIXN
-    x, y = collector_tap(device, "Metal2")
+    x, y = collector_tap(device, "Metal2", CURRENT["quad"])
     vline("Metal2", x, y, y_bus + 0.3, 0.7)
     via(x, y_bus, "Metal2", "Metal3", 2, 2)
-hline("Metal3", quad[0].x - 0.35, quad[2].x + 0.35, Y_MIXP, BRANCH)
-hline("Metal3", quad[1].x - 0.35, quad[3].x + 0.35, Y_MIXN, BRANCH)
+hline("Metal3", quad[0].x - 0.35, quad[2].x + 0.35, Y_MIXP, MIX_BUS)
+hline("Metal3", quad[1].x - 0.35, quad[3].x + 0.35, Y_MIXN, MIX_BUS)
 
-# input bases: bn on the outer units, bp on the inner ones, buses of equal length
-Y_BP, Y_BN = Y_INPUT - 4.0, Y_INPUT - 5.2
+# input bases: bn on the outer units, bp on the inner ones, buses of equal length on Metal4
+Y_BP, Y_BN = Y_INPUT - 4.0, Y_INPUT - 6.0
 for index, device in enumerate(inputs):
     y_bus = Y_BN if index in (0, 3) else Y_BP
     rect("Metal1", device.x - 0.3, y_bus, device.x + 0.3, device.base.top)
-    via(device.x, y_bus, "Metal1", "Metal2", 2, 1)
-hline("Metal2", -(X_CAP - 1.0), inputs[3].x + 0.35, Y_BN)
-hline("Metal2", inputs[0].x - 0.35, X_CAP - 1.0, Y_BP)
+    via(device.x, y_bus, "Metal1", "Metal4", 2, 1)
+hline("Metal4", -(X_CAP - 1.0), inputs[3].x + 0.35, Y_BN)
+hline("Metal4", inputs[0].x - 0.35, X_CAP - 1.0, Y_BP)
 
 # coupling caps and their bias resistors
 for side, names in SIDES.items():
-    size = MIXER[names["cin"]]
-    width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
     x_inner = side * X_CAP
-    x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
-    cin = Mim(x_mim, Y_INPUT - 4.5 - length / 2, size)
-    label("TopMetal1", names["input"], cin.top.center().x, cin.top.center().y)
-    y_bus = Y_BN if side < 0 else Y_BP
-    via(side * (X_CAP - 1.0), y_bus, "Metal2", "Metal5")
-    hline("Metal5", side * (X_CAP + 0.5), side * (X_CAP - 1.35), y_bus, 0.7)
-
     size = MIXER[names["clo"]]
-    width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
+    width, length = micron(size, "w"), micron(size, "l")
     x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
     clo = Mim(x_mim, Y_QUAD - length / 2, size)
     hline("Metal5", side * (X_CAP + 0.5), side * (HALF_QUAD + 0.65), Y_LO_BASE, 0.7)
-    SIDES[side]["clo_box"] = clo
+    names["clo_box"] = clo
+
+    # the input cap hangs below the LO cap, 2 um between their bottom plates
+    size = MIXER[names["cin"]]
+    width, length = micron(size, "w"), micron(size, "l")
+    x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
+    cin = Mim(x_mim, clo.bottom.bottom - 2.0 - 0.6 - length, size)
+    label("TopMetal1", names["input"], cin.top.center().x, cin.top.center().y)
+    y_bus = Y_BN if side < 0 else Y_BP
+    via(side * (X_CAP - 1.0), y_bus, "Metal4", "Metal5")
+    hline("Metal5", side * (X_CAP + 0.5), side * (X_CAP - 1.35), y_bus, 0.7)
+    names["cin_box"] = cin
 
     # vcm_in bias, turned, under the input row
     size = MIXER[names["rb"]]
-    length = float(size["l"].rstrip("u"))
-    bias = Resistor("rppd", side * (inputs[-1].box.right - 2.0) + (0 if side < 0 else length), Y_INPUT - 9.5, size, turned=True)
+    length = micron(size, "l")
+    bias = Resistor(side * (inputs[-1].box.right - 2.0) + (0 if side < 0 else length), Y_INPUT - 9.5, size, turned=True)
     inner, outer = (bias.ends[1], bias.ends[0]) if side < 0 else (bias.ends[0], bias.ends[1])
     via(inner.center().x, inner.center().y, "Metal1", "Metal2", 1, 2)
     x_stub = inner.center().x
     vline("Metal2", x_stub, inner.center().y, y_bus + 0.3, 0.5)
+    via(x_stub, y_bus, "Metal2", "Metal4", 1, 1)
     via(outer.center().x, outer.center().y, "Metal1", "Metal4", 1, 2)
-    SIDES[side]["vcm_in"] = outer.center()
+    names["vcm_in"] = outer.center()
 
     # vcm_lo bias, turned, between input row and quad
     size = MIXER[names["rq"]]
-    length = float(size["l"].rstrip("u"))
-    width = float(size["w"].rstrip("u"))
+    length, width = micron(size, "l"), micron(size, "w")
     y_gap = (inputs[0].box.top + quad[0].box.bottom) / 2
-    bias = Resistor("rppd", side * (HALF_QUAD - 0.5) + (0 if side < 0 else length), y_gap - width / 2, size, turned=True)
+    bias = Resistor(side * (HALF_QUAD - 0.5) + (0 if side < 0 else length), y_gap - width / 2, size, turned=True)
     outer, inner = (bias.ends[0], bias.ends[1]) if side < 0 else (bias.ends[1], bias.ends[0])
     rect("Metal1", outer.left, outer.bottom, outer.right, Y_LO_BASE)
     hline("Metal1", outer.center().x, side * (HALF_QUAD + 1.0), Y_LO_BASE, 0.6)
-    SIDES[side]["vcm_lo"] = inner.center()
+    names["vcm_lo"] = inner.center()
 
 hline("Metal4", SIDES[-1]["vcm_in"].x, SIDES[1]["vcm_in"].x, SIDES[1]["vcm_in"].y, 0.6)
 label("Metal4", "vcm_in", 0, SIDES[1]["vcm_in"].y)
@@ -348,9 +441,9 @@ hline("Metal1", SIDES[-1]["vcm_lo"].x, SIDES[1]["vcm_lo"].x, SIDES[1]["vcm_lo"].
 label("Metal1", "vcm_lo", 0, SIDES[1]["vcm_lo"].y)
 
 
-def standing(kind, x, y, params):
+def standing(x, y, params):
     """A resistor along y, centred on x, its body starting at y."""
-    return Resistor(kind, x - float(params["w"].rstrip("u")) / 2, y, params)
+    return Resistor(x - micron(params, "w") / 2, y, params)
 
 
 def tap_resistor(end, upper, columns=2, rows=1):
@@ -358,35 +451,51 @@ def tap_resistor(end, upper, columns=2, rows=1):
     return end.center()
 
 
-# TIA pair, feedback and loads
+# TIA pair near the axis, the followers beside it, the second one over its coupling cap
 WIDTH_TIA = npn_width(emitters(TIA, "XQA"))
-X_TIA = HALF_QUAD - WIDTH_TIA / 2 - 1.0
+WIDTH_OUTPUT = micron(TIA["XCOUT"], "w") + 1.2
+X_TIA = WIDTH_OUTPUT / 2 + 2.0 + WIDTH_TIA / 2
+# each base rises from its own bus, clear of the other bus's end
+X_RISER = max(abs(quad[1].x) + 0.35 + 1.3, X_TIA - WIDTH_TIA / 2 + 2.0)
 X_FEEDBACK = X_TIA + WIDTH_TIA / 2 + 3.5
 X_LOAD = X_FEEDBACK + 3.5
-WIDTH_CF = float(TIA["XCFA"]["w"].rstrip("u"))
+WIDTH_CF = micron(TIA["XCFA"], "w") if FEEDBACK_CAPS else 0.0
 X_CF = X_LOAD + 2.6 + WIDTH_CF / 2
-# followers beside the coupling caps, or beside C_F where the caps are small
-WIDTH_FOLLOWER = npn_width(emitters(SHIFTER, "XQ1P"))
-X_FOLLOWER = max(X_CAP + float(MIXER["XCLOP"]["w"].rstrip("u")) + 1.2, X_CF + WIDTH_CF / 2 + 0.6) + 2.5 + WIDTH_FOLLOWER / 2
-X_EDGE = X_FOLLOWER + WIDTH_FOLLOWER / 2 + 5.5
+WIDTH_FIRST = npn_width(emitters(SHIFTER, "XQ1P"))
+WIDTH_SECOND = npn_width(emitters(SHIFTER, "XQ2P"))
+X_FIRST = max(X_LOAD + 1.2, X_CF + WIDTH_CF / 2 + 0.6 if FEEDBACK_CAPS else 0.0) + 2.0 + WIDTH_FIRST / 2
+X_FIRST_SINK = X_FIRST + WIDTH_FIRST / 2 + 2.4 + micron(SHIFTER["XR1P"], "w") / 2
+X_SECOND = X_FIRST_SINK + micron(SHIFTER["XR1P"], "w") / 2 + 1.2 + WIDTH_SECOND / 2
+X_SECOND_SINK = X_SECOND + WIDTH_SECOND / 2 + 2.4 + micron(SHIFTER["XR2P"], "w") / 2
 Y_FINGER = Y_QUAD + 6.4
 Y_CONE, Y_CTWO = Y_TOP + 1.3, Y_TOP + 3.1
+TIA_BRANCH = width_for("Metal3", CURRENT["tia"])
+
+# top row: R_CONE, the diode and R_CTWO, centred with their outer taps
+WIDTH_DIODE = npn_width(emitters(SHIFTER, "XQD"))
+REACH_CONE = 3.6 + micron(SHIFTER["XRCONE"], "l") + 1.6
+REACH_CTWO = 3.0 + micron(SHIFTER["XRCTWO"], "l") + 1.0 + width_for("Metal3", CURRENT["ctwo"]) / 2
+X_DIODE = (REACH_CONE - REACH_CTWO) / 2
+X_TOP_ROW = WIDTH_DIODE / 2 + (REACH_CONE + REACH_CTWO) / 2
+X_EDGE = max(X_SECOND_SINK + micron(SHIFTER["XR2P"], "w") / 2 + 0.2, SIDES[1]["cin_box"].box.right, X_TOP_ROW, -SIDES[-1]["cin_box"].box.left) + 2.1
 
 for side, names in SIDES.items():
     amplifier = Npn(side * X_TIA, Y_TIA, emitters(TIA, names["pair"]))
-    riser = side * abs(quad[0].x)
+    riser = side * X_RISER
     x, y_mix = base_tap(amplifier, "Metal3", x=riser)
     vline("Metal3", riser, Y_MIXP if side < 0 else Y_MIXN, y_mix + 0.3, BRANCH)
 
-    # collector hub: R_C above, R_F, C_F and the follower to the side
+    # collector hub: R_C above, R_F, C_F and the follower to the side; the whole bar strapped for the pair's current
     size = TIA[names["rc"]]
-    load = standing("rppd", amplifier.x, amplifier.box.top + 1.0, size)
-    rect("Metal1", amplifier.x - 1.0, amplifier.collector.top - 0.1, amplifier.x + 1.0, load.ends[0].top)
-    vcc_taps = [tongue(load, 1, "Metal3")]
+    load = standing(amplifier.x, amplifier.box.top + 1.0, size)
+    hub = max(2.0, width_for("Metal1", CURRENT["tia"]), micron(size, "w"))
+    rect("Metal1", amplifier.collector.left, amplifier.collector.top - 0.1, amplifier.collector.right, amplifier.collector.top + 0.6)
+    rect("Metal1", amplifier.x - hub / 2, amplifier.collector.top - 0.1, amplifier.x + hub / 2, load.ends[0].top)
+    vcc_taps = [(tongue(load, 1, "Metal3"), TIA_BRANCH)]
 
     x_feedback = side * X_FEEDBACK
     size = TIA[names["rf"]]
-    feedback = standing("rppd", x_feedback, y_mix + 0.28, size)
+    feedback = standing(x_feedback, y_mix + 0.28, size)
     tap_resistor(feedback.ends[0], "Metal3")
     y_tia = tap_resistor(feedback.ends[1], "Metal4").y
     x_hub = amplifier.x + side * 2.2
@@ -395,133 +504,140 @@ for side, names in SIDES.items():
 
     x_load = side * X_LOAD
     size = MIXER[names["rl"]]
-    mixer_load = standing("rppd", x_load, y_mix + 0.28, size)
+    mixer_load = standing(x_load, y_mix + 0.28, size)
     point = tongue(mixer_load, 0, "Metal3")
     vline("Metal3", point.x, point.y, y_mix, BRANCH)
-    vcc_taps.append(tongue(mixer_load, 1, "Metal3"))
-
-    size = TIA[names["cf"]]
-    width = float(size["w"].rstrip("u"))
-    x_cf = side * X_CF
-    capacitor = Mim(x_cf - width / 2, Y_TIA - width / 2, size)
-    via(x_cf, y_mix, "Metal3", "Metal5")
-    vline("Metal5", x_cf, y_mix, capacitor.bottom.bottom + 0.3, 0.7)
-    via(x_cf, y_tia, "Metal4", "TopMetal1", 1, 1)
-    vline("TopMetal1", x_cf, capacitor.top.bottom, y_tia + 0.8, 1.64)
+    vcc_taps.append((tongue(mixer_load, 1, "Metal3"), BRANCH))
     hline("Metal3", riser, x_load, y_mix, BRANCH)
-    hline("Metal3", x_load, x_cf, y_mix)
+
+    if FEEDBACK_CAPS:
+        size = TIA[names["cf"]]
+        width = micron(size, "w")
+        x_cf = side * X_CF
+        capacitor = Mim(x_cf - width / 2, Y_TIA - width / 2, size)
+        via(x_cf, y_mix, "Metal3", "Metal5")
+        vline("Metal5", x_cf, y_mix, capacitor.bottom.bottom + 0.3, 0.7)
+        via(x_cf, y_tia, "Metal4", "TopMetal1", 1, 1)
+        vline("TopMetal1", x_cf, capacitor.top.bottom, y_tia + 0.8, 1.64)
+        hline("Metal3", x_load, x_cf, y_mix)
     names["tia_y"] = y_tia
 
-    # first follower, above the second
-    first = Npn(side * X_FOLLOWER, Y_TIA, emitters(SHIFTER, names["first"]))
-    second = Npn(side * X_FOLLOWER, Y_QUAD, emitters(SHIFTER, names["second"]))
+    # followers side by side, the first one's sink between them
+    first = Npn(side * X_FIRST, Y_TIA, emitters(SHIFTER, names["first"]))
+    second = Npn(side * X_SECOND, Y_TIA, emitters(SHIFTER, names["second"]))
     x_base, y_base = base_tap(first, "Metal4")
     x_drop = first.x - side * (first.box.width() / 2 - 0.5)
     hline("Metal4", x_hub, x_drop, y_tia)
     vline("Metal4", x_drop, y_base, y_tia)
     hline("Metal4", x_base, x_drop, y_base)
 
-    # midn: first follower emitter, its sink, the second follower's base and the port
-    x, y = emitter_tap(first, "Metal3", 3)
-    x_mid = first.x + side * (first.box.width() / 2 + 0.8)
-    hline("Metal3", x, x_mid, y, BRANCH)
-    x_base, y_base = base_tap(second, "Metal3")
-    hline("Metal3", x_base, x_mid, y_base)
-    label("Metal3", names["mid"], x_mid, (y + y_base) / 2)
-    x_sink = first.x + side * (first.box.width() / 2 + 3.0)
+    # midn: first follower emitter, its sink's lower end, the second follower's base and the port
+    branch = width_for("Metal3", CURRENT["first"], BRANCH)
+    x, y = emitter_tap(first, "Metal3", CURRENT["first"], 3)
+    x_sink = side * X_FIRST_SINK
     size = SHIFTER[names["first_sink"]]
-    sink = standing("rppd", x_sink, Y_FINGER + 0.28, size)
-    y_sink = tongue(sink, 1, "Metal3").y
-    hline("Metal3", x_mid, x_sink, y_sink, BRANCH)
-    vline("Metal3", x_mid, y_base - 0.25, max(y, y_sink) + 0.5, BRANCH)
-    rect("Metal1", sink.ends[0].left, Y_FINGER - 0.3, sink.ends[0].right, sink.ends[0].top)
-
-    # lon: second follower emitter to the coupling cap's top plate and its sink
-    via(second.x, second.y, "Metal2", "TopMetal1", 2, 2)
-    clo = names["clo_box"]
-    # across the whole plate, which a small cap needs for TopMetal1's width
-    hline("TopMetal1", second.x, clo.top.right if side < 0 else clo.top.left, second.y, 1.64)
-    size = SHIFTER[names["second_sink"]]
-    length = float(size["l"].rstrip("u"))
-    sink = standing("rppd", x_sink, second.y - length - 1.0, size)
+    sink = standing(x_sink, Y_FINGER + 1.8, size)
+    y_sink = tongue(sink, 0, "Metal3").y
+    hline("Metal3", x, x_sink, y, branch)
+    x_base, y_base = base_tap(second, "Metal3")
+    hline("Metal3", x_sink, x_base, y_base)
+    # as wide as the tongue's vias, which leaves no notch
+    vline("Metal3", x_sink, min(y_sink, y_base) - 0.35, y + branch / 2, max(branch, sink.ends[0].width()))
+    label("Metal3", names["mid"], x_sink, y_sink)
     point = tongue(sink, 1, "Metal2")
-    hline("Metal2", second.emitter.left if side < 0 else second.emitter.right, x_sink, point.y, BRANCH)
-    names["second_sink_end"] = sink.ends[0]
+    hline("Metal2", x_sink, side * X_EDGE, point.y, width_for("Metal2", CURRENT["first"], BRANCH))
+
+    # lon: second follower emitter down into the coupling cap's top plate, and along to its sink
+    clo = names["clo_box"]
+    via(second.x, second.y, "Metal2", "TopMetal1", 2, 2)
+    vline("TopMetal1", second.x, clo.top.top - 1.0, second.y + 0.82, 1.64)
+    size = SHIFTER[names["second_sink"]]
+    sink = standing(side * X_SECOND_SINK, second.y - 0.3, size)
+    point = tongue(sink, 0, "Metal2")
+    end = sink.ends[0]
+    rect("Metal2", second.emitter.left if side < 0 else second.emitter.right, point.y - 0.31,
+         end.right if side > 0 else end.left, second.emitter.top)
+    point = tongue(sink, 1, "Metal3")
+    hline("Metal3", point.x, side * X_EDGE, point.y, width_for("Metal3", CURRENT["second"], BRANCH))
 
     # follower collectors: cone on Metal3 then Metal4, ctwo on Metal4 then Metal5
-    x, y = collector_tap(first, "Metal3")
-    vline("Metal3", x, y, Y_CONE + 0.5, BRANCH)
-    via(x, Y_CONE, "Metal3", "Metal4", 2, 2)
-    x, y = collector_tap(second, "Metal4")
-    x_ctwo = second.x + side * (second.box.width() / 2 + 1.6)
-    hline("Metal4", x, x_ctwo, y, BRANCH)
-    vline("Metal4", x_ctwo, y - 0.5, Y_CTWO + 0.5, BRANCH)
-    via(x_ctwo, Y_CTWO, "Metal4", "Metal5", 2, 2)
-    names["cone_x"], names["ctwo_x"] = first.x, x_ctwo
+    x, y = collector_tap(first, "Metal3", CURRENT["first"])
+    vline("Metal3", x, y, Y_CONE + 0.5, width_for("Metal3", CURRENT["first"], BRANCH))
+    via(x, Y_CONE, "Metal3", "Metal4", 2, rows_for(CURRENT["first"], 2))
+    branch = width_for("Metal4", CURRENT["second"], BRANCH)
+    x, y = collector_tap(second, "Metal4", CURRENT["second"], columns=4)
+    vline("Metal4", x, y, Y_CTWO + 0.5, branch)
+    via(x, Y_CTWO, "Metal4", "Metal5", 2, rows_for(CURRENT["second"], 2))
+    names["cone_x"], names["ctwo_x"] = first.x, second.x
 
-    for point in vcc_taps:
-        vline("Metal3", point.x, point.y, Y_VCC, 1.5)
-    names["amplifier"], names["hub"] = amplifier, x_hub
+    for point, width in vcc_taps:
+        vline("Metal3", point.x, point.y, Y_VCC, max(width, 1.5))
+    names["amplifier"], names["hub"], names["first"], names["second"] = amplifier, x_hub, first, second
 
 # output cap across the TIA
 size = TIA["XCOUT"]
-width = float(size["w"].rstrip("u"))
+width = micron(size, "w")
 output = Mim(-width / 2, Y_TIA + 3.0 - width / 2, size)
 y_tia = SIDES[-1]["tia_y"]
 hline("Metal4", SIDES[-1]["hub"], -width / 2 + 0.4, y_tia)
 via(-width / 2 + 0.4, y_tia, "Metal4", "Metal5", 2, 2)
 hline("Metal4", SIDES[1]["hub"], width / 2 + 2.0, y_tia)
 via(width / 2 + 2.0, y_tia, "Metal4", "TopMetal1", 1, 1)
-hline("TopMetal1", 0, width / 2 + 2.0, y_tia, 1.64)
+# one box over the whole plate: a small plate and a 1.64 um line would leave notches
+rect("TopMetal1", output.top.left, min(output.top.bottom, y_tia - 0.82), width / 2 + 2.82, max(output.top.top, y_tia + 0.82))
 
-# TIA tail: te down the axis to R_S beside the reference
+# TIA tail: te down the axis to R_S, which stands above the reference
 for side in SIDES:
-    emitter_tap(SIDES[side]["amplifier"], "Metal3", 4)
-hline("Metal3", SIDES[-1]["amplifier"].x, SIDES[1]["amplifier"].x, Y_TIA, 1.5)
-via(0, Y_TIA, "Metal3", "Metal5", 3, 3)
-Y_TE = Y_TAIL + 5.5
-vline("Metal5", 0, Y_TE - TAIL / 2, Y_TIA + 0.5, TAIL)
-size = TIA["XRS"]
-length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
-series = Resistor("rppd", reference.box.right + 1.0 + length + 0.61, Y_TAIL - width / 2, size, turned=True)
+    emitter_tap(SIDES[side]["amplifier"], "Metal3", CURRENT["tia"], 4)
+hline("Metal3", SIDES[-1]["amplifier"].x, SIDES[1]["amplifier"].x, Y_TIA, TIA_BRANCH)
+TIA_TAIL = width_for("Metal5", CURRENT["tia_tail"])
+via(0, Y_TIA, "Metal3", "Metal5", 4, rows_for(CURRENT["tia_tail"], 4))
+series = standing(reference.x + 1.5, reference.box.top + 1.2, TIA["XRS"])
 point = tongue(series, 1, "Metal5")
-hline("Metal5", 0, point.x + 0.35, Y_TE, TAIL)
-vline("Metal5", point.x, point.y, Y_TE, 0.7)
-x, y = collector_tap(tia_tail, "Metal2", columns=6)
-point = tongue(series, 0, "Metal2")
-hline("Metal2", x, point.x, y, 2.0)
-vline("Metal2", point.x, point.y, y, 0.7)
+Y_TE = point.y
+vline("Metal5", 0, Y_TE - TIA_TAIL / 2, Y_TIA + 0.5, TIA_TAIL)
+hline("Metal5", 0, point.x, Y_TE, TIA_TAIL)
+# tc on Metal3, over the reference
+TAIL_METAL3 = width_for("Metal3", CURRENT["tia_tail"])
+x, y = collector_tap(tia_tail, "Metal3", CURRENT["tia_tail"], columns=8)
+point = tongue(series, 0, "Metal3")
+hline("Metal3", x, point.x + TAIL_METAL3 / 2, y, TAIL_METAL3)
+vline("Metal3", point.x, y, point.y, max(TAIL_METAL3, series.ends[0].width()))
 
-# shifter's diode and collector resistors under the vcc rail
-diode = Npn(0, Y_TOP, emitters(SHIFTER, "XQD"))
-x, y = collector_tap(diode, "Metal3", columns=4)
-vline("Metal3", x, y, Y_VCC, TAIL)
+# shifter's diode and collector resistors under the vcc rail, R_CONE's cone end and R_CTWO's dc end at the diode
+diode = Npn(X_DIODE, Y_TOP, emitters(SHIFTER, "XQD"))
+x, y = collector_tap(diode, "Metal3", CURRENT["ctwo"], columns=7)
+vline("Metal3", x, y, Y_VCC, width_for("Metal3", CURRENT["ctwo"]))
 x_tie = diode.base.left - 0.6
 rect("Metal1", x_tie - 0.2, diode.base.bottom, diode.base.left + 0.1, diode.base.top)
 rect("Metal1", x_tie - 0.2, diode.collector.bottom, diode.collector.left + 0.1, diode.collector.top)
 vline("Metal1", x_tie, diode.base.bottom, diode.collector.top, 0.4)
 
 size = SHIFTER["XRCONE"]
-length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
-x_right = diode.box.left - 3.6
-upper = Resistor("rsil", x_right, Y_TOP - width / 2, size, turned=True)
-point = tongue(upper, 1, "Metal3")
-vline("Metal3", point.x, point.y, Y_VCC, TAIL)
-point = tongue(upper, 0, "Metal4")
-vline("Metal4", point.x, point.y, Y_CONE + 0.75, 1.5)
+width = micron(size, "w")
+upper = Resistor(diode.box.left - 3.6, Y_TOP - width / 2, size, turned=True)
+point = tongue(upper, 0, "Metal3")
+vline("Metal3", point.x, point.y, Y_VCC, width_for("Metal3", CURRENT["cone"]))
+point = tongue(upper, 1, "Metal4")
+vline("Metal4", point.x, point.y, Y_CONE + 0.75, width_for("Metal4", CURRENT["cone"]))
+x_cone = point.x
 
 size = SHIFTER["XRCTWO"]
-length, width = (float(size[key].rstrip("u")) for key in ("l", "w"))
-lower = Resistor("rsil", diode.box.right + 3.0 + length, Y_TOP - width / 2, size, turned=True)
+length, width = micron(size, "l"), micron(size, "w")
+lower = Resistor(diode.box.right + 3.0 + length, Y_TOP - width / 2, size, turned=True)
 point = tongue(lower, 0, "Metal2")
-rect("Metal2", diode.emitter.left, diode.emitter.bottom, point.x + 0.35, diode.emitter.top)
-# under the cone line on Metal3, then up to ctwo
+# the diode's emitter strip widened downward for the whole ctwo current
+strip = width_for("Metal2", CURRENT["ctwo"])
+rect("Metal2", diode.emitter.left, diode.emitter.top - strip, point.x + 0.35, diode.emitter.top)
 point = tongue(lower, 1, "Metal3")
-vline("Metal3", point.x, point.y, Y_CTWO, 1.5)
-via(point.x, Y_CTWO, "Metal3", "Metal5", 2, 2)
+CTWO = width_for("Metal3", CURRENT["ctwo"])
+vline("Metal3", point.x, point.y, Y_CTWO + 0.6, CTWO)
+via(point.x, Y_CTWO, "Metal3", "Metal5", 4, rows_for(CURRENT["ctwo"], 4))
+x_ctwo = point.x
 
-hline("Metal4", -SIDES[1]["cone_x"] - 0.5, SIDES[1]["cone_x"] + 0.5, Y_CONE, 1.5)
-hline("Metal5", SIDES[-1]["ctwo_x"] - 0.5, SIDES[1]["ctwo_x"] + 0.5, Y_CTWO, 1.5)
+hline("Metal4", min(x_cone, -SIDES[1]["cone_x"]) - 0.5, max(x_cone, SIDES[1]["cone_x"]) + 0.5, Y_CONE,
+      width_for("Metal4", CURRENT["cone"], 1.5))
+hline("Metal5", SIDES[-1]["ctwo_x"] - 0.5, max(x_ctwo, SIDES[1]["ctwo_x"]) + 0.5, Y_CTWO, width_for("Metal5", CURRENT["ctwo"], 1.5))
 
 # supplies
 for metal in ("Metal2", "Metal3"):
@@ -536,31 +652,23 @@ for x in (-X_EDGE, X_EDGE):
     for y in (Y_VEE, Y_VEE_TOP):
         via(x, y, "Metal1", "Metal3", 3, 3)
 label("Metal1", "vee", 0, Y_VEE)
-for side, names in SIDES.items():
-    end = names["second_sink_end"]
-    rect("Metal1", end.left, end.bottom, side * X_EDGE, end.top)
+for side in SIDES:
     hline("Metal1", side * X_EDGE, side * (X_TIA + WIDTH_TIA / 2 + 0.6), Y_FINGER, 0.6)
 
 # substrate ties, each on a Metal1 path to vee
-def path(points, width=0.6):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        rect("Metal1", min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
-
-
 ties = []
 for side, names in SIDES.items():
     x = side * (inputs[-1].box.right + 0.9)
-    # the right one passes the TIA tail and R_S
-    detour = [(x, Y_TE - 1.0), (series.box.right + 1.0, Y_TE - 1.0), (series.box.right + 1.0, Y_VEE)] if side > 0 else [(x, Y_VEE)]
+    # the right one passes over the TIA tail and down between the tails
+    x_gap = (tail_source.box.right + tia_tail.box.left) / 2
+    detour = [(x, tia_tail.box.top + 0.5), (x_gap, tia_tail.box.top + 0.5), (x_gap, Y_VEE)] if side > 0 else [(x, Y_VEE)]
     ties.append([(x, Y_INPUT - 2.0)] + detour)
     x = side * (HALF_QUAD + 0.9)
     ties.append([(x, Y_QUAD + 2.5), (x, Y_FINGER)])
-    x = side * (X_TIA + WIDTH_TIA / 2 + 0.9)
-    ties.append([(x, Y_TIA - 2.0), (x, Y_FINGER)])
-    x = side * (X_FOLLOWER + npn_width(emitters(SHIFTER, names["first"])) / 2 + 0.9)
-    ties.append([(x, Y_TIA + 3.9), (side * X_EDGE, Y_TIA + 3.9)])
-    ties.append([(x, Y_QUAD + 2.0), (side * X_EDGE, Y_QUAD + 2.0)])
-for x in (tail_sinks[0].left - 0.9, (tail_sinks[0].right + tail_sinks[1].left) / 2, (tail_sinks[1].right + tail_sinks[2].left) / 2):
+    for device in (names["amplifier"], names["first"], names["second"]):
+        x = device.x + side * (device.box.width() / 2 + 0.9)
+        ties.append([(x, Y_TIA - 2.0), (x, Y_FINGER)])
+for x in (tail_source.box.left - 0.9, (tail_sinks[0].right + tail_sinks[1].left) / 2, (tail_sinks[1].right + reference.box.left) / 2):
     ties.append([(x, Y_VEE + RAIL / 2 + 1.4), (x, Y_VEE)])
 ties.append([(diode.box.left - 0.9, Y_TOP + 2.0), (diode.box.left - 0.9, Y_VEE_TOP)])
 for points in ties:

@@ -547,10 +547,14 @@ for side, names in SIDES.items():
     point = tongue(sink, 1, "Metal2")
     hline("Metal2", x_sink, side * X_EDGE, point.y, width_for("Metal2", CURRENT["first"], BRANCH))
 
-    # lon: second follower emitter down into the coupling cap's top plate, and along to its sink
+    # lon: second follower emitter down to the coupling cap, then across its whole top plate, which
+    # also holds for a plate under TopMetal1's 1.64 um width or one that lies to the side
     clo = names["clo_box"]
     via(second.x, second.y, "Metal2", "TopMetal1", 2, 2)
-    vline("TopMetal1", second.x, clo.top.top - 1.0, second.y + 0.82, 1.64)
+    y_join = clo.top.top - 0.82
+    vline("TopMetal1", second.x, y_join - 0.82, second.y + 0.82, 1.64)
+    far = clo.top.left if side > 0 else clo.top.right
+    rect("TopMetal1", min(far, second.x - 0.82), y_join - 0.82, max(far, second.x + 0.82), clo.top.top)
     size = SHIFTER[names["second_sink"]]
     sink = standing(side * X_SECOND_SINK, second.y - 0.3, size)
     point = tongue(sink, 0, "Metal2")

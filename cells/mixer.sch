@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {0.54 V drop, sets gain} -317.5 -332.5 0 0 0.2 0.2 {}
-T {Nx=7, 0.63 mA each: low re;
+T {Nx=4, 0.63 mA each: low re;
 its collector capacitance is
 part of the loop's low-pass} -337.5 -152.5 0 0 0.2 0.2 {}
 T {234 fF, LO coupling} -655 -165 0 1 0.2 0.2 {}
@@ -16,7 +16,8 @@ T {0.24 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}
 T {2.5 mA at 27 C, rising with
 QREF's rsil: +23% at 100 C} 2.5 197.5 0 0 0.2 0.2 {}
 T {0.14 V degeneration} 22.5 305 0 0 0.2 0.2 {}
-T {wire loads, estimated} -620 210 0 0 0.2 0.2 {}
+T {wire loads, from the extraction
+of the drawn loop} -620 210 0 0 0.2 0.2 {}
 N -780 -460 -340 -460 {}
 N -340 -460 0 -460 {}
 N 0 -460 720 -460 {}
@@ -29,7 +30,9 @@ N 0 360 280 360 {}
 N 280 360 370 360 {}
 N 370 360 460 360 {}
 N 460 360 550 360 {}
-N 550 360 720 360 {}
+N 550 360 640 360 {}
+N 640 360 720 360 {}
+N 640 310 640 360 {}
 N -340 -460 -340 -390 {}
 N 0 -460 0 -400 {}
 N -340 -330 -340 -300 {}
@@ -99,10 +102,10 @@ C {devices/iopin.sym} -780 -460 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -780 360 0 1 {name=p2 lab=vee}
 C {sg13g2_pr/rppd.sym} -340 -360 0 0 {name=RLP w=2u l=3.0u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 -370 0 0 {name=RLN w=2u l=3.0u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} -360 -180 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=7}
-C {sg13g2_pr/npn13G2.sym} -120 -180 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=7}
-C {sg13g2_pr/npn13G2.sym} 120 -180 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=7}
-C {sg13g2_pr/npn13G2.sym} 360 -180 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} -360 -180 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} -120 -180 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 120 -180 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 360 -180 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
 C {devices/opin.sym} 780 -300 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} 780 -260 0 0 {name=p4 lab=outn}
 C {devices/lab_wire.sym} 100 -260 0 0 {name=l5 lab=outn}
@@ -147,19 +150,21 @@ C {devices/lab_pin.sym} -40 170 0 0 {name=l32 lab=vbn}
 C {devices/lab_pin.sym} 70 170 0 1 {name=l33 lab=vee}
 C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=RET w=8u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l34 lab=te}
-C {sg13g2_pr/cap_cpara.sym} -600 280 0 0 {name=W1 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 280 0 0 {name=W1 model=cparasitic C=10.7f spiceprefix=X}
 C {devices/lab_pin.sym} -600 250 0 0 {name=l35 lab=outp}
-C {sg13g2_pr/cap_cpara.sym} -510 280 0 0 {name=W3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -510 280 0 0 {name=W3 model=cparasitic C=13f spiceprefix=X}
 C {devices/lab_pin.sym} -510 250 0 0 {name=l36 lab=ea}
-C {sg13g2_pr/cap_cpara.sym} -420 280 0 0 {name=W5 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -420 280 0 0 {name=W5 model=cparasitic C=10.3f spiceprefix=X}
 C {devices/lab_pin.sym} -420 250 0 0 {name=l37 lab=qp}
-C {sg13g2_pr/cap_cpara.sym} -330 280 0 0 {name=W7 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -330 280 0 0 {name=W7 model=cparasitic C=12f spiceprefix=X}
 C {devices/lab_pin.sym} -330 250 0 0 {name=l38 lab=bp}
-C {sg13g2_pr/cap_cpara.sym} 280 280 0 0 {name=W2 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 280 280 0 0 {name=W2 model=cparasitic C=10.7f spiceprefix=X}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l39 lab=outn}
-C {sg13g2_pr/cap_cpara.sym} 370 280 0 0 {name=W4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 370 280 0 0 {name=W4 model=cparasitic C=13f spiceprefix=X}
 C {devices/lab_pin.sym} 370 250 0 0 {name=l40 lab=eb}
-C {sg13g2_pr/cap_cpara.sym} 460 280 0 0 {name=W6 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 460 280 0 0 {name=W6 model=cparasitic C=10.3f spiceprefix=X}
 C {devices/lab_pin.sym} 460 250 0 0 {name=l41 lab=qn}
-C {sg13g2_pr/cap_cpara.sym} 550 280 0 0 {name=W8 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 550 280 0 0 {name=W8 model=cparasitic C=12f spiceprefix=X}
 C {devices/lab_pin.sym} 550 250 0 0 {name=l42 lab=bn}
+C {sg13g2_pr/cap_cpara.sym} 640 280 0 0 {name=W9 model=cparasitic C=11f spiceprefix=X}
+C {devices/lab_pin.sym} 640 250 0 0 {name=l43 lab=tail}

@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {Nx=3, 2.2 mA each} -137.5 127.5 0 0 0.2 0.2 {}
-T {0.45 V drop} -117.5 -82.5 0 0 0.2 0.2 {}
+T {Nx=3, 2.4 mA each} -137.5 127.5 0 0 0.2 0.2 {}
+T {0.52 V drop} -117.5 -82.5 0 0 0.2 0.2 {}
 T {sets the transimpedance} -257.5 15 0 0 0.2 0.2 {}
-T {0.88 V drop: QT VCE 0.88 V} 22.5 245 0 0 0.2 0.2 {}
-T {4.4 mA, 7.3x QR} 2.5 327.5 0 0 0.2 0.2 {}
-T {0.17 V degeneration} 22.5 435 0 0 0.2 0.2 {}
+T {0.93 V drop: QT VCE 0.85 V} 22.5 245 0 0 0.2 0.2 {}
+T {4.8 mA, 8x QR} 2.5 327.5 0 0 0.2 0.2 {}
+T {0.14 V degeneration} 22.5 435 0 0 0.2 0.2 {}
 T {0.61 mA reference} -222.5 327.5 0 1 0.2 0.2 {}
 T {rsil, 0.20 V: the tail follows
 rsil's +3100 ppm/K, so gm holds
 over temperature} -242.5 435 0 1 0.2 0.2 {}
-T {wire loads, estimated} 180 330 0 0 0.2 0.2 {}
+T {wire loads, from the extraction
+of the drawn loop} 180 330 0 0 0.2 0.2 {}
 T {7.9 fF, second pole. Without it
 ff at -40 C locks to fin at 44 GHz.} 575 50 0 0 0.2 0.2 {}
 N -480 -200 -140 -200 {}
@@ -82,8 +83,8 @@ C {devices/iopin.sym} -480 480 0 1 {name=p2 lab=vee}
 C {sg13g2_pr/npn13G2.sym} -160 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/npn13G2.sym} 160 100 0 1 {name=QB model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_wire.sym} 0 100 0 0 {name=l3 lab=vee}
-C {sg13g2_pr/rppd.sym} -140 -110 0 0 {name=RCA w=3u l=2.0u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 140 -110 0 1 {name=RCB w=3u l=2.0u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -140 -110 0 0 {name=RCA w=3.5u l=2.65u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -110 0 1 {name=RCB w=3.5u l=2.65u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -280 -20 0 0 {name=RFA w=2u l=6.0u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 280 -20 0 1 {name=RFB w=2u l=6.0u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -340 -50 0 0 {name=l4 lab=outn}
@@ -94,20 +95,20 @@ C {devices/ipin.sym} -440 100 0 0 {name=p9 lab=inp}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l10 lab=inn}
 C {devices/ipin.sym} -440 140 0 0 {name=p11 lab=inn}
 C {devices/lab_wire.sym} -80 160 0 0 {name=l12 lab=te}
-C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=RS w=6u l=4.33u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=RS w=6u l=4.18u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} -20 300 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 0 260 0 0 {name=l13 lab=tc}
 C {devices/lab_pin.sym} 70 300 0 1 {name=l14 lab=vee}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RET w=8u l=0.9u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RET w=8u l=0.75u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l15 lab=tee}
 C {sg13g2_pr/npn13G2.sym} -200 300 0 1 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {devices/ipin.sym} -440 240 0 0 {name=p16 lab=itia}
 C {devices/lab_pin.sym} -290 300 0 0 {name=l17 lab=vee}
 C {sg13g2_pr/rsil.sym} -220 400 0 1 {name=RER w=1.5u l=69u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -220 350 0 1 {name=l18 lab=tre}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=W1 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=W1 model=cparasitic C=7f spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l19 lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 290 400 0 0 {name=W2 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 290 400 0 0 {name=W2 model=cparasitic C=7f spiceprefix=X}
 C {devices/lab_pin.sym} 290 370 0 0 {name=l20 lab=outn}
-C {sg13g2_pr/cap_cpara.sym} 380 400 0 0 {name=W3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 380 400 0 0 {name=W3 model=cparasitic C=17f spiceprefix=X}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l21 lab=te}

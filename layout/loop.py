@@ -24,18 +24,21 @@ GRID = 0.005
 # kit current limits: mA per um of metal width, mA per via
 LIMIT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
 VIA_MA = 0.4
+TOP_VIA_MA = 1.4
 # the PCell's collector bar is 0.24 um (Nx = 1) or 0.44 um tall; under 0.36 um Metal1 carries 0.36 mA
 NARROW_MA = 0.36
 
-# largest DC currents over tt, slow_hot, slow_cold and fast_hot (schematic operating points), mA
-CURRENT = dict(mixer_tail=3.2, input_half=0.8, quad=0.8, mixer_load=1.8, tia=3.0, tia_tail=6.0,
-               reference=0.75, cone=3.0, first=1.5, ctwo=5.2, second=2.6)
+# largest DC currents over tt, slow_hot, slow_cold and fast_hot (the levels bench on the extracted loop), mA
+CURRENT = dict(mixer_tail=3.2, input_half=0.8, quad=0.8, mixer_load=1.8, tia=3.3, tia_tail=6.6,
+               reference=0.75, cone=3.0, first=1.5, ctwo=4.7, second=2.4)
 
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("loop")
 variants = {}
+# every device's box, for placing and for the collision check at the end
+PLACED = []
 
 
 # sizes from the netlists
@@ -46,6 +49,7 @@ def sizes(cell):
         if words and words[0][0] in "Xx":
             found[words[0].upper()] = dict(word.split("=", 1) for word in words if "=" in word)
             found[words[0].upper()]["model"] = [word for word in words if "=" not in word][-1]
+            found[words[0].upper()]["nets"] = [word for word in words[1:] if "=" not in word][:-1]
     return found
 
 
@@ -131,6 +135,16 @@ def via(x, y, bottom, upper, columns=2, rows=2):
         rect(name, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
 
 
+def top_via(x, y, count):
+    """TopVia1 cuts in a row between Metal5 and TopMetal1; the via_stack PCell places only one."""
+    length = 0.42 * (2 * count - 1)
+    rect("Metal5", x - length / 2 - 0.1, y - 0.31, x + length / 2 + 0.1, y + 0.31)
+    rect("TopMetal1", x - length / 2 - 0.42, y - 0.82, x + length / 2 + 0.42, y + 0.82)
+    for index in range(count):
+        left = snap(x - length / 2) + 0.84 * index
+        top.shapes(layout.layer(125, 0)).insert(db.DBox(left, snap(y) - 0.21, left + 0.42, snap(y) + 0.21))
+
+
 def via_height(rows):
     return 0.62 + 0.41 * (rows - 2)
 
@@ -149,6 +163,7 @@ class Npn:
         self.emitter = boxes(cell, trans, 10, 2)[0]
         self.box = trans * cell.dbbox()
         self.x, self.y, self.nx = x, y, nx
+        PLACED.append(self.box)
 
 
 class Resistor:
@@ -159,6 +174,12 @@ class Resistor:
         trans = place(cell, x, y, 1 if turned else 0)
         self.ends = sorted(boxes(cell, trans, 8, 2), key=lambda box: (box.center().x, box.center().y) if turned else box.bottom)
         self.box = trans * cell.dbbox()
+        PLACED.append(self.box)
+
+
+def standing(x, y, params):
+    """A resistor along y, centred on x, its body starting at y."""
+    return Resistor(x - micron(params, "w") / 2, y, params)
 
 
 class Mim:
@@ -170,6 +191,12 @@ class Mim:
         self.top = boxes(cell, trans, 126, 0)[0]
         self.bottom = boxes(cell, trans, 67, 0)[0]
         self.box = trans * cell.dbbox()
+        PLACED.append(self.box)
+
+
+def reach(low, high):
+    """How far from the axis, on either side, the devices between two heights reach."""
+    return max([max(box.right, -box.left) for box in PLACED if box.top > low and box.bottom < high], default=0.0)
 
 
 def ptap(x, y):
@@ -183,26 +210,24 @@ def path(points, width=0.6):
         rect("Metal1", min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
 
 
-# rows, in um
+# rows, in um; the rows above the tail row follow from what is drawn below them
 Y_TAIL = 0.0
-Y_INPUT = 18.5
-Y_QUAD = Y_INPUT + 9.6
-Y_TIA = Y_QUAD + 10.2
-Y_TOP = Y_TIA + 12.5
-Y_VCC = Y_TOP + 7.5
 Y_VEE = -9.0
-Y_VEE_TOP = Y_VCC + 6.0
 
-# quad from left to right with its collector nets: qn on the left pair, qp on the right, ea inside, eb outside
-QUAD = [("XQ6", "mixp"), ("XQ4", "mixn"), ("XQ3", "mixp"), ("XQ5", "mixn")]
+# quad from left to right with its collector and base nets: mixp on the left pair and mixn on the right,
+# which keeps the TIA inputs short; qn and qp alternate; ea inside, eb outside
+QUAD = [("XQ6", "outp", "qn"), ("XQ3", "outp", "qp"), ("XQ4", "outn", "qn"), ("XQ5", "outn", "qp")]
 # the left half carries inn, bn, qn, mixp, tian, midn and lon
-SIDES = {-1: dict(input="inn", mid="midn", cin="XCINN", rb="XRBN", clo="XCLON", rq="XRQN", rl="XRLP", pair="XQA",
+SIDES = {-1: dict(input="inn", lo="qn", mid="midn", cin="XCINN", rb="XRBN", clo="XCLON", rq="XRQN", rl="XRLP", pair="XQA",
                   rc="XRCA", rf="XRFA", cf="XCFA", first="XQ1N", first_sink="XR1N", second="XQ2N", second_sink="XR2N"),
-         1: dict(input="inp", mid="midp", cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB",
+         1: dict(input="inp", lo="qp", mid="midp", cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB",
                  rc="XRCB", rf="XRFB", cf="XCFB", first="XQ1P", first_sink="XR1P", second="XQ2P", second_sink="XR2P")}
 FEEDBACK_CAPS = all(SIDES[side]["cf"] in TIA for side in SIDES)
 if not FEEDBACK_CAPS and any(SIDES[side]["cf"] in TIA for side in SIDES):
     sys.exit("loop.py: the TIA netlist has one feedback cap; draw both or neither")
+for name, collector, base in QUAD:
+    if MIXER[name]["nets"][:2] != [collector, base]:
+        sys.exit(f"loop.py: {name} has collector and base {MIXER[name]['nets'][:2]} in the mixer, not {collector} and {base}")
 
 
 def row(names, y):
@@ -270,6 +295,13 @@ def contacts(params):
     return int((micron(params, "w") - 2 * 0.07 + 0.18 + 1e-6) / 0.34)
 
 
+# rppd carries 1.2 mA per um of width
+for cell, name, ma in ((MIXER, "XRET", CURRENT["mixer_tail"]), (MIXER, "XRLP", CURRENT["mixer_load"]),
+                       (TIA, "XRET", CURRENT["tia_tail"]), (TIA, "XRS", CURRENT["tia_tail"]), (TIA, "XRCA", CURRENT["tia"]),
+                       (SHIFTER, "XR1P", CURRENT["first"]), (SHIFTER, "XR2P", CURRENT["second"])):
+    if cell[name]["model"] == "rppd" and micron(cell[name], "w") * 1.2 < ma:
+        sys.exit(f"loop.py: {name} w={cell[name]['w']} is too narrow for {ma} mA")
+
 # rsil is limited by its contacts, 0.3 mA each
 for cell, name, ma in ((SHIFTER, "XRCONE", CURRENT["cone"]), (SHIFTER, "XRCTWO", CURRENT["ctwo"]),
                        (TIA, "XRER", CURRENT["reference"])):
@@ -301,8 +333,10 @@ for device, cell, ma in ((tail_source, MIXER, CURRENT["mixer_tail"]), (tia_tail,
     rect("Metal1", end.left, Y_VEE, end.right, end.top)
 
 # bias inputs of the tails
-hline("Metal1", tail_source.box.left - 1.5, tail_source.base.right, tail_source.base.center().y, tail_source.base.height())
-label("Metal1", "vbn", tail_source.box.left - 1.2, tail_source.base.center().y)
+# short, which leaves room for the substrate tie beside the tail
+hline("Metal1", tail_source.base.left - 0.6, tail_source.base.right, tail_source.base.center().y, tail_source.base.height())
+label("Metal1", "vbn", tail_source.base.left - 0.3, tail_source.base.center().y)
+X_TIE = (tail_source.box.right + tia_tail.box.left) / 2
 hline("Metal1", tia_tail.base.left, reference.base.right + 0.8, tia_tail.base.center().y, tia_tail.base.height())
 # the reference's whole current comes in at itia: its 0.24 um collector bar is strapped
 ITIA = width_for("Metal1", CURRENT["reference"], 0.8)
@@ -323,6 +357,25 @@ vline("Metal4", point.x, point.y - 0.35, rail_top + 1.3, 0.7)
 point = tongue(emitter_resistor, 0, "Metal1")
 rect("Metal1", point.x - 0.6, point.y - width / 2, point.x + 0.6, Y_VEE)
 
+# R_S stands on the TIA tail's collector bar, strapped across the bar's whole width
+series = standing(tia_tail.x, tia_tail.box.top + 1.2, TIA["XRS"])
+bar = tia_tail.collector
+if bar.width() < width_for("Metal1", CURRENT["tia_tail"]):
+    sys.exit(f"loop.py: the TIA tail's {bar.width():.2f} um collector bar is too narrow for {CURRENT['tia_tail']} mA")
+rect("Metal1", bar.left, bar.top - 0.1, bar.right, series.ends[0].top)
+TE = tongue(series, 1, "Metal5")
+TE_CUTS = math.ceil(CURRENT["tia_tail"] / TOP_VIA_MA - 1e-6)
+# te's TopMetal1 pad on R_S reaches this far from the axis
+TE_REACH = TE.x + 0.42 * (2 * TE_CUTS - 1) / 2 + 0.42
+
+# the vcm_in bias, 9.5 um under the input row, clears R_S's top
+Y_INPUT = max(18.5, TE.y + 1.0 + 9.5)
+Y_QUAD = Y_INPUT + 9.6
+Y_TIA = Y_QUAD + 10.2
+Y_TOP = Y_TIA + 12.5
+Y_VCC = Y_TOP + 7.5
+Y_VEE_TOP = Y_VCC + 6.0
+
 # input pair, each device in two halves for common centroid: Q2 Q1 Q1 Q2. With an odd Nx the larger
 # halves go left, which leaves the centroids a third of a unit apart.
 pair = [emitters(MIXER, "XQ2"), emitters(MIXER, "XQ1")]
@@ -340,8 +393,8 @@ vline("Metal3", 0, y - 0.3, Y_INPUT + 0.3, TAIL)
 # quad
 quad = row([(name, emitters(MIXER, name)) for name, *_ in QUAD], Y_QUAD)
 
-# quad emitters to input collectors: ea inside, eb outside, on buses 1.5 um apart
-MIX_BUS = width_for("Metal4", CURRENT["quad"], 0.6)
+# quad emitters to input collectors: ea inside, eb outside, on Metal4 buses
+MIX_BUS = width_for("Metal4", CURRENT["quad"])
 Y_EA, Y_EB = Y_INPUT + 2.5, Y_INPUT + 4.8
 for net, y_bus, outer in (("ea", Y_EA, False), ("eb", Y_EB, True)):
     drops = [quad[0], quad[3]] if outer else [quad[1], quad[2]]
@@ -349,48 +402,62 @@ for net, y_bus, outer in (("ea", Y_EA, False), ("eb", Y_EB, True)):
     xs = []
     for device in drops:
         x, y = emitter_tap(device, "Metal3", CURRENT["quad"])
-        vline("Metal3", x, y_bus - 0.3, y, BRANCH)
+        vline("Metal3", x, y_bus - 0.3, y, width_for("Metal3", CURRENT["quad"]))
         xs.append(x)
     # each collector rises as near its quad drop as the bar allows, and one via takes both where they meet
     for device, above in zip(rises, drops):
         x, y = collector_tap(device, "Metal3", CURRENT["input_half"], x=above.x)
-        vline("Metal3", x, y, y_bus + 0.3, BRANCH)
-        if abs(x - above.x) > BRANCH:
+        vline("Metal3", x, y, y_bus + 0.3, width_for("Metal3", CURRENT["input_half"]))
+        if abs(x - above.x) > 1.0:
             xs.append(x)
     for x in xs:
         via(x, y_bus, "Metal3", "Metal4", 2, 2)
     hline("Metal4", min(xs) - 0.35, max(xs) + 0.35, y_bus, MIX_BUS)
 
-# quad bases: qn on the left pair, qp on the right pair
+# quad bases on two Metal5 buses under the quad, each from its LO cap's side; a tap stays clear of the
+# emitter drop at the device's centre
 HALF_QUAD = quad[-1].box.right
 X_CAP = HALF_QUAD + 2.2
-Y_LO_BASE = quad[0].base.center().y
-for side, (first, second) in ((-1, (quad[0], quad[1])), (1, (quad[2], quad[3]))):
-    left = -HALF_QUAD if side < 0 else first.base.left
-    right = second.base.right if side < 0 else HALF_QUAD
-    hline("Metal1", left, right, Y_LO_BASE, first.base.height())
-    hline("Metal1", side * (HALF_QUAD + 1.0), side * HALF_QUAD, Y_LO_BASE, 0.6)
-    via(side * (HALF_QUAD + 1.0), Y_LO_BASE, "Metal1", "Metal5")
+Y_LO_BASE = {"qn": quad[0].base.bottom - 0.8, "qp": quad[0].base.bottom - 1.85}
+LO_SIDE = {"qn": -1, "qp": 1}
+for net, side in LO_SIDE.items():
+    xs = [side * (HALF_QUAD + 1.0)]
+    for (_, _, base), device in zip(QUAD, quad):
+        if base == net:
+            x = device.x + side * max(0.85, min(2.0, device.base.width() / 2 - 0.3))
+            rect("Metal1", x - 0.3, Y_LO_BASE[net], x + 0.3, device.base.top)
+            via(x, Y_LO_BASE[net], "Metal1", "Metal5", 2, 1)
+            xs.append(x)
+    hline("Metal5", min(xs) - 0.35, max(xs) + 0.35, Y_LO_BASE[net])
+    via(xs[0], Y_LO_BASE[net], "Metal1", "Metal5")
 
-# quad collectors: mixp from Q6 and Q3, mixn from Q4 and Q5
-# the two buses overlap over the middle pair: kept 1.5 um apart
-Y_MIXP, Y_MIXN = Y_QUAD + 3.9, Y_QUAD + 6.0
-for (name, net, *_), device in zip(QUAD, quad):
-    y_bus = Y_MIXP if net == "mixp" else Y_MIXN
-    x, y = collector_tap(device, "Metal2", CURRENT["quad"])
-    vline("Metal2", x, y, y_bus + 0.3, 0.7)
-    via(x, y_bus, "Metal2", "Metal3", 2, 2)
-hline("Metal3", quad[0].x - 0.35, quad[2].x + 0.35, Y_MIXP, MIX_BUS)
-hline("Metal3", quad[1].x - 0.35, quad[3].x + 0.35, Y_MIXN, MIX_BUS)
+# quad collectors to a Metal3 bus each, finished at the TIA
+for side, net in ((-1, "outp"), (1, "outn")):
+    SIDES[side]["mix_taps"] = [collector_tap(device, "Metal3", CURRENT["quad"])
+                               for (_, collector, _), device in zip(QUAD, quad) if collector == net]
 
-# input bases: bn on the outer units, bp on the inner ones, buses of equal length on Metal4
-Y_BP, Y_BN = Y_INPUT - 4.0, Y_INPUT - 6.0
+# input bases: bn on the outer units, bp on the inner ones, on Metal5 buses 2.5 um apart
+Y_BP, Y_BN = Y_INPUT - 4.0, Y_INPUT - 6.5
 for index, device in enumerate(inputs):
     y_bus = Y_BN if index in (0, 3) else Y_BP
     rect("Metal1", device.x - 0.3, y_bus, device.x + 0.3, device.base.top)
-    via(device.x, y_bus, "Metal1", "Metal4", 2, 1)
-hline("Metal4", -(X_CAP - 1.0), inputs[3].x + 0.35, Y_BN)
-hline("Metal4", inputs[0].x - 0.35, X_CAP - 1.0, Y_BP)
+    via(device.x, y_bus, "Metal1", "Metal5", 2, 1)
+
+# vcm_in bias, turned, under the input row and clear of the ties beside the tail
+for side, names in SIDES.items():
+    size = MIXER[names["rb"]]
+    length = micron(size, "l")
+    bias = Resistor(side * (X_TIE + 1.21) + (0 if side < 0 else length), Y_INPUT - 9.5, size, turned=True)
+    inner, outer = (bias.ends[1], bias.ends[0]) if side < 0 else (bias.ends[0], bias.ends[1])
+    via(inner.center().x, inner.center().y, "Metal1", "Metal2", 1, 2)
+    x_stub = inner.center().x
+    y_bus = Y_BN if side < 0 else Y_BP
+    vline("Metal2", x_stub, inner.center().y, y_bus + 0.3, 0.5)
+    via(x_stub, y_bus, "Metal2", "Metal5", 1, 1)
+    via(outer.center().x, outer.center().y, "Metal1", "Metal4", 1, 2)
+    names["vcm_in"] = outer.center()
+hline("Metal4", SIDES[-1]["vcm_in"].x, SIDES[1]["vcm_in"].x, SIDES[1]["vcm_in"].y, 0.6)
+label("Metal4", "vcm_in", 0, SIDES[1]["vcm_in"].y)
 
 # coupling caps and their bias resistors
 for side, names in SIDES.items():
@@ -399,51 +466,37 @@ for side, names in SIDES.items():
     width, length = micron(size, "w"), micron(size, "l")
     x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
     clo = Mim(x_mim, Y_QUAD - length / 2, size)
-    hline("Metal5", side * (X_CAP + 0.5), side * (HALF_QUAD + 0.65), Y_LO_BASE, 0.7)
+    hline("Metal5", side * (X_CAP + 0.5), side * (HALF_QUAD + 0.65), Y_LO_BASE[names["lo"]], 0.7)
     names["clo_box"] = clo
 
-    # the input cap hangs below the LO cap, 2 um between their bottom plates
+    # the input cap hangs below the LO cap, 2 um between their bottom plates, and as near the input row
+    # as the devices beside it allow, on both sides alike; te's TopMetal1 keeps 1.64 um from its plate
     size = MIXER[names["cin"]]
     width, length = micron(size, "w"), micron(size, "l")
-    x_mim = x_inner - 0.6 - width if side < 0 else x_inner + 0.6
-    cin = Mim(x_mim, clo.bottom.bottom - 2.0 - 0.6 - length, size)
+    y_cin = clo.bottom.bottom - 2.0 - 0.6 - length
+    if side < 0:
+        x_plate = reach(y_cin - 0.6, y_cin + length + 0.6) + 0.5
+        if y_cin - 0.6 < TE.y + 2.5 and y_cin + length + 0.6 > TE.y - 2.5:
+            x_plate = max(x_plate, TE_REACH + 1.64 - 0.55)
+    cin = Mim(-x_plate - 0.6 - width if side < 0 else x_plate + 0.6, y_cin, size)
     label("TopMetal1", names["input"], cin.top.center().x, cin.top.center().y)
     y_bus = Y_BN if side < 0 else Y_BP
-    via(side * (X_CAP - 1.0), y_bus, "Metal4", "Metal5")
-    hline("Metal5", side * (X_CAP + 0.5), side * (X_CAP - 1.35), y_bus, 0.7)
+    inner_unit = inputs[3] if side < 0 else inputs[1]
+    hline("Metal5", side * (x_plate + 0.5), inner_unit.x - side * 0.35, y_bus)
     names["cin_box"] = cin
 
-    # vcm_in bias, turned, under the input row
-    size = MIXER[names["rb"]]
-    length = micron(size, "l")
-    bias = Resistor(side * (inputs[-1].box.right - 2.0) + (0 if side < 0 else length), Y_INPUT - 9.5, size, turned=True)
-    inner, outer = (bias.ends[1], bias.ends[0]) if side < 0 else (bias.ends[0], bias.ends[1])
-    via(inner.center().x, inner.center().y, "Metal1", "Metal2", 1, 2)
-    x_stub = inner.center().x
-    vline("Metal2", x_stub, inner.center().y, y_bus + 0.3, 0.5)
-    via(x_stub, y_bus, "Metal2", "Metal4", 1, 1)
-    via(outer.center().x, outer.center().y, "Metal1", "Metal4", 1, 2)
-    names["vcm_in"] = outer.center()
-
-    # vcm_lo bias, turned, between input row and quad
+    # vcm_lo bias, turned, between input row and quad, its outer end under the quad's end
     size = MIXER[names["rq"]]
     length, width = micron(size, "l"), micron(size, "w")
     y_gap = (inputs[0].box.top + quad[0].box.bottom) / 2
-    bias = Resistor(side * (HALF_QUAD - 0.5) + (0 if side < 0 else length), y_gap - width / 2, size, turned=True)
+    bias = Resistor(side * (HALF_QUAD - 0.81) + (length + 1.22 if side < 0 else 0), y_gap - width / 2, size, turned=True)
     outer, inner = (bias.ends[0], bias.ends[1]) if side < 0 else (bias.ends[1], bias.ends[0])
-    rect("Metal1", outer.left, outer.bottom, outer.right, Y_LO_BASE)
-    hline("Metal1", outer.center().x, side * (HALF_QUAD + 1.0), Y_LO_BASE, 0.6)
+    rect("Metal1", outer.left, outer.bottom, outer.right, Y_LO_BASE[names["lo"]])
+    hline("Metal1", outer.center().x, side * (HALF_QUAD + 1.0), Y_LO_BASE[names["lo"]], 0.6)
     names["vcm_lo"] = inner.center()
 
-hline("Metal4", SIDES[-1]["vcm_in"].x, SIDES[1]["vcm_in"].x, SIDES[1]["vcm_in"].y, 0.6)
-label("Metal4", "vcm_in", 0, SIDES[1]["vcm_in"].y)
 hline("Metal1", SIDES[-1]["vcm_lo"].x, SIDES[1]["vcm_lo"].x, SIDES[1]["vcm_lo"].y, 0.6)
 label("Metal1", "vcm_lo", 0, SIDES[1]["vcm_lo"].y)
-
-
-def standing(x, y, params):
-    """A resistor along y, centred on x, its body starting at y."""
-    return Resistor(x - micron(params, "w") / 2, y, params)
 
 
 def tap_resistor(end, upper, columns=2, rows=1):
@@ -455,8 +508,6 @@ def tap_resistor(end, upper, columns=2, rows=1):
 WIDTH_TIA = npn_width(emitters(TIA, "XQA"))
 WIDTH_OUTPUT = micron(TIA["XCOUT"], "w") + 1.2
 X_TIA = WIDTH_OUTPUT / 2 + 2.0 + WIDTH_TIA / 2
-# each base rises from its own bus, clear of the other bus's end
-X_RISER = max(abs(quad[1].x) + 0.35 + 1.3, X_TIA - WIDTH_TIA / 2 + 2.0)
 X_FEEDBACK = X_TIA + WIDTH_TIA / 2 + 3.5
 X_LOAD = X_FEEDBACK + 3.5
 WIDTH_CF = micron(TIA["XCFA"], "w") if FEEDBACK_CAPS else 0.0
@@ -481,9 +532,13 @@ X_EDGE = max(X_SECOND_SINK + micron(SHIFTER["XR2P"], "w") / 2 + 0.2, SIDES[1]["c
 
 for side, names in SIDES.items():
     amplifier = Npn(side * X_TIA, Y_TIA, emitters(TIA, names["pair"]))
-    riser = side * X_RISER
+    # mixp: the quad's bus, R_L and R_F dropping onto it, the base rising from its middle
+    taps = names["mix_taps"]
+    y_bus = taps[0][1]
+    middle = sum(x for x, _ in taps) / len(taps)
+    riser = min(max(middle, amplifier.base.left + 0.6), amplifier.base.right - 0.6)
     x, y_mix = base_tap(amplifier, "Metal3", x=riser)
-    vline("Metal3", riser, Y_MIXP if side < 0 else Y_MIXN, y_mix + 0.3, BRANCH)
+    vline("Metal3", riser, y_bus, y_mix + 0.3, SIGNAL)
 
     # collector hub: R_C above, R_F, C_F and the follower to the side; the whole bar strapped for the pair's current
     size = TIA[names["rc"]]
@@ -496,7 +551,8 @@ for side, names in SIDES.items():
     x_feedback = side * X_FEEDBACK
     size = TIA[names["rf"]]
     feedback = standing(x_feedback, y_mix + 0.28, size)
-    tap_resistor(feedback.ends[0], "Metal3")
+    point = tap_resistor(feedback.ends[0], "Metal3")
+    vline("Metal3", point.x, y_bus, point.y, SIGNAL)
     y_tia = tap_resistor(feedback.ends[1], "Metal4").y
     x_hub = amplifier.x + side * 2.2
     rect("Metal1", x_hub + side * 0.45, amplifier.collector.top - 0.1, amplifier.x, y_tia + 0.35)
@@ -506,9 +562,19 @@ for side, names in SIDES.items():
     size = MIXER[names["rl"]]
     mixer_load = standing(x_load, y_mix + 0.28, size)
     point = tongue(mixer_load, 0, "Metal3")
-    vline("Metal3", point.x, point.y, y_mix, BRANCH)
-    vcc_taps.append((tongue(mixer_load, 1, "Metal3"), BRANCH))
-    hline("Metal3", riser, x_load, y_mix, BRANCH)
+    load_width = width_for("Metal3", CURRENT["mixer_load"])
+    vline("Metal3", point.x, y_bus - load_width / 2, point.y, load_width)
+    vcc_taps.append((tongue(mixer_load, 1, "Metal3"), load_width))
+    # the whole load current runs from R_L to the nearer collector, no more than one collector's beyond
+    xs = sorted([x for x, _ in taps] + [riser, feedback.ends[0].center().x])
+    hline("Metal3", xs[0], xs[-1], y_bus, width_for("Metal3", CURRENT["quad"]))
+    nearest = min((x for x, _ in taps), key=lambda x: abs(x - x_load))
+    low, high = sorted((nearest, x_load))
+    # a drop or via pad just beyond the wide part would leave a notch
+    for x in xs:
+        if low - 1.0 < x < high + 1.0:
+            low, high = min(low, x - 0.35), max(high, x + 0.35)
+    hline("Metal3", low, high, y_bus, load_width)
 
     if FEEDBACK_CAPS:
         size = TIA[names["cf"]]
@@ -519,7 +585,7 @@ for side, names in SIDES.items():
         vline("Metal5", x_cf, y_mix, capacitor.bottom.bottom + 0.3, 0.7)
         via(x_cf, y_tia, "Metal4", "TopMetal1", 1, 1)
         vline("TopMetal1", x_cf, capacitor.top.bottom, y_tia + 0.8, 1.64)
-        hline("Metal3", x_load, x_cf, y_mix)
+        hline("Metal3", riser, x_cf, y_mix)
     names["tia_y"] = y_tia
 
     # followers side by side, the first one's sink between them
@@ -588,25 +654,21 @@ via(-width / 2 + 0.4, y_tia, "Metal4", "Metal5", 2, 2)
 hline("Metal4", SIDES[1]["hub"], width / 2 + 2.0, y_tia)
 via(width / 2 + 2.0, y_tia, "Metal4", "TopMetal1", 1, 1)
 # one box over the whole plate: a small plate and a 1.64 um line would leave notches
-rect("TopMetal1", output.top.left, min(output.top.bottom, y_tia - 0.82), width / 2 + 2.82, max(output.top.top, y_tia + 0.82))
+OUTPUT_BOTTOM = min(output.top.bottom, y_tia - 0.82)
+rect("TopMetal1", output.top.left, OUTPUT_BOTTOM, width / 2 + 2.82, max(output.top.top, y_tia + 0.82))
 
-# TIA tail: te down the axis to R_S, which stands above the reference
+# TIA tail: te down the axis to R_S on TopMetal1, narrow at its 15 mA/um and far above the signal buses
 for side in SIDES:
     emitter_tap(SIDES[side]["amplifier"], "Metal3", CURRENT["tia"], 4)
 hline("Metal3", SIDES[-1]["amplifier"].x, SIDES[1]["amplifier"].x, Y_TIA, TIA_BRANCH)
-TIA_TAIL = width_for("Metal5", CURRENT["tia_tail"])
-via(0, Y_TIA, "Metal3", "Metal5", 4, rows_for(CURRENT["tia_tail"], 4))
-series = standing(reference.x + 1.5, reference.box.top + 1.2, TIA["XRS"])
-point = tongue(series, 1, "Metal5")
-Y_TE = point.y
-vline("Metal5", 0, Y_TE - TIA_TAIL / 2, Y_TIA + 0.5, TIA_TAIL)
-hline("Metal5", 0, point.x, Y_TE, TIA_TAIL)
-# tc on Metal3, over the reference
-TAIL_METAL3 = width_for("Metal3", CURRENT["tia_tail"])
-x, y = collector_tap(tia_tail, "Metal3", CURRENT["tia_tail"], columns=8)
-point = tongue(series, 0, "Metal3")
-hline("Metal3", x, point.x + TAIL_METAL3 / 2, y, TAIL_METAL3)
-vline("Metal3", point.x, y, point.y, max(TAIL_METAL3, series.ends[0].width()))
+y_te = min(Y_TIA, OUTPUT_BOTTOM - 1.64 - 0.82)
+vline("Metal3", 0, y_te, Y_TIA, width_for("Metal3", CURRENT["tia_tail"]))
+via(0, y_te, "Metal3", "Metal5", 4, rows_for(CURRENT["tia_tail"], 4))
+for x, y in ((0, y_te), (TE.x, TE.y)):
+    top_via(x, y, TE_CUTS)
+TIA_TAIL = width_for("TopMetal1", CURRENT["tia_tail"], 1.64)
+vline("TopMetal1", 0, TE.y - TIA_TAIL / 2, y_te, TIA_TAIL)
+hline("TopMetal1", 0, TE.x, TE.y, TIA_TAIL)
 
 # shifter's diode and collector resistors under the vcc rail, R_CONE's cone end and R_CTWO's dc end at the diode
 diode = Npn(X_DIODE, Y_TOP, emitters(SHIFTER, "XQD"))
@@ -662,11 +724,8 @@ for side in SIDES:
 # substrate ties, each on a Metal1 path to vee
 ties = []
 for side, names in SIDES.items():
-    x = side * (inputs[-1].box.right + 0.9)
-    # the right one passes over the TIA tail and down between the tails
-    x_gap = (tail_source.box.right + tia_tail.box.left) / 2
-    detour = [(x, tia_tail.box.top + 0.5), (x_gap, tia_tail.box.top + 0.5), (x_gap, Y_VEE)] if side > 0 else [(x, Y_VEE)]
-    ties.append([(x, Y_INPUT - 2.0)] + detour)
+    # under the input row, down beside the mixer tail
+    ties.append([(side * X_TIE, inputs[0].box.bottom - 1.0), (side * X_TIE, Y_VEE)])
     x = side * (HALF_QUAD + 0.9)
     ties.append([(x, Y_QUAD + 2.5), (x, Y_FINGER)])
     for device in (names["amplifier"], names["first"], names["second"]):
@@ -678,6 +737,12 @@ ties.append([(diode.box.left - 0.9, Y_TOP + 2.0), (diode.box.left - 0.9, Y_VEE_T
 for points in ties:
     ptap(*points[0])
     path(points)
+
+# a resize that pushes one device into another stops here rather than in LVS
+for index, box in enumerate(PLACED):
+    for other in PLACED[index + 1:]:
+        if box.overlaps(other):
+            sys.exit(f"loop.py: devices overlap at {box} and {other}")
 
 # output
 target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/loop.gds"

@@ -421,7 +421,7 @@ X_CAP = HALF_QUAD + 2.2
 Y_LO_BASE = {"qn": quad[0].base.bottom - 0.8, "qp": quad[0].base.bottom - 1.85}
 LO_SIDE = {"qn": -1, "qp": 1}
 for net, side in LO_SIDE.items():
-    xs = [side * (HALF_QUAD + 1.0)]
+    xs = [side * (HALF_QUAD + 0.65)]
     for (_, _, base), device in zip(QUAD, quad):
         if base == net:
             x = device.x + side * max(0.85, min(2.0, device.base.width() / 2 - 0.3))
@@ -429,7 +429,6 @@ for net, side in LO_SIDE.items():
             via(x, Y_LO_BASE[net], "Metal1", "Metal5", 2, 1)
             xs.append(x)
     hline("Metal5", min(xs) - 0.35, max(xs) + 0.35, Y_LO_BASE[net])
-    via(xs[0], Y_LO_BASE[net], "Metal1", "Metal5")
 
 # quad collectors to a Metal3 bus each, finished at the TIA
 for side, net in ((-1, "outp"), (1, "outn")):
@@ -485,14 +484,15 @@ for side, names in SIDES.items():
     hline("Metal5", side * (x_plate + 0.5), inner_unit.x - side * 0.35, y_bus)
     names["cin_box"] = cin
 
-    # vcm_lo bias, turned, between input row and quad, its outer end under the quad's end
+    # vcm_lo bias, turned, between input row and quad, the two meeting on the axis so that vcm_lo needs
+    # no line under the emitter buses
     size = MIXER[names["rq"]]
     length, width = micron(size, "l"), micron(size, "w")
     y_gap = (inputs[0].box.top + quad[0].box.bottom) / 2
-    bias = Resistor(side * (HALF_QUAD - 0.81) + (length + 1.22 if side < 0 else 0), y_gap - width / 2, size, turned=True)
+    bias = Resistor(side * 1.01 + (length if side > 0 else 0), y_gap - width / 2, size, turned=True)
     outer, inner = (bias.ends[0], bias.ends[1]) if side < 0 else (bias.ends[1], bias.ends[0])
     rect("Metal1", outer.left, outer.bottom, outer.right, Y_LO_BASE[names["lo"]])
-    hline("Metal1", outer.center().x, side * (HALF_QUAD + 1.0), Y_LO_BASE[names["lo"]], 0.6)
+    via(outer.center().x, Y_LO_BASE[names["lo"]], "Metal1", "Metal5")
     names["vcm_lo"] = inner.center()
 
 hline("Metal1", SIDES[-1]["vcm_lo"].x, SIDES[1]["vcm_lo"].x, SIDES[1]["vcm_lo"].y, 0.6)

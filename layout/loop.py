@@ -371,7 +371,8 @@ TE_REACH = TE.x + 0.42 * (2 * TE_CUTS - 1) / 2 + 0.42
 # the vcm_in bias, 9.5 um under the input row, clears R_S's top
 Y_INPUT = max(18.5, TE.y + 1.0 + 9.5)
 Y_QUAD = Y_INPUT + 9.6
-Y_TIA = Y_QUAD + 10.2
+# the TIA row clears the LO caps, which are centred on the quad
+Y_TIA = Y_QUAD + max(10.2, micron(MIXER["XCLOP"], "l") / 2 + 0.6 + 3.35)
 Y_TOP = Y_TIA + 12.5
 Y_VCC = Y_TOP + 7.5
 Y_VEE_TOP = Y_VCC + 6.0
@@ -420,6 +421,7 @@ HALF_QUAD = quad[-1].box.right
 X_CAP = HALF_QUAD + 2.2
 Y_LO_BASE = {"qn": quad[0].base.bottom - 0.8, "qp": quad[0].base.bottom - 1.85}
 LO_SIDE = {"qn": -1, "qp": 1}
+BASE_TAPS = {}
 for net, side in LO_SIDE.items():
     xs = [side * (HALF_QUAD + 0.65)]
     for (_, _, base), device in zip(QUAD, quad):
@@ -428,6 +430,7 @@ for net, side in LO_SIDE.items():
             rect("Metal1", x - 0.3, Y_LO_BASE[net], x + 0.3, device.base.top)
             via(x, Y_LO_BASE[net], "Metal1", "Metal5", 2, 1)
             xs.append(x)
+    BASE_TAPS[net] = xs[1:]
     hline("Metal5", min(xs) - 0.35, max(xs) + 0.35, Y_LO_BASE[net])
 
 # quad collectors to a Metal3 bus each, finished at the TIA
@@ -491,8 +494,15 @@ for side, names in SIDES.items():
     y_gap = (inputs[0].box.top + quad[0].box.bottom) / 2
     bias = Resistor(side * 1.01 + (length if side > 0 else 0), y_gap - width / 2, size, turned=True)
     outer, inner = (bias.ends[0], bias.ends[1]) if side < 0 else (bias.ends[1], bias.ends[0])
-    rect("Metal1", outer.left, outer.bottom, outer.right, Y_LO_BASE[names["lo"]])
-    via(outer.center().x, Y_LO_BASE[names["lo"]], "Metal1", "Metal5")
+    # up to the base bus, clear of the emitter drops at the quad's centres and of the other bus's taps
+    other = "qp" if names["lo"] == "qn" else "qn"
+    obstacles = [(device.x, 0.85) for device in quad] + [(x, 1.0) for x in BASE_TAPS[other]]
+    x = outer.center().x
+    while any(abs(x - centre) < gap for centre, gap in obstacles):
+        x += side * 0.05
+    rect("Metal1", min(outer.left, x - 0.3), outer.bottom, max(outer.right, x + 0.3), outer.top)
+    vline("Metal1", x, outer.center().y, Y_LO_BASE[names["lo"]], 0.6)
+    via(x, Y_LO_BASE[names["lo"]], "Metal1", "Metal5")
     names["vcm_lo"] = inner.center()
 
 hline("Metal1", SIDES[-1]["vcm_lo"].x, SIDES[1]["vcm_lo"].x, SIDES[1]["vcm_lo"].y, 0.6)
@@ -518,7 +528,7 @@ X_FIRST = max(X_LOAD + 1.2, X_CF + WIDTH_CF / 2 + 0.6 if FEEDBACK_CAPS else 0.0)
 X_FIRST_SINK = X_FIRST + WIDTH_FIRST / 2 + 2.4 + micron(SHIFTER["XR1P"], "w") / 2
 X_SECOND = X_FIRST_SINK + micron(SHIFTER["XR1P"], "w") / 2 + 1.2 + WIDTH_SECOND / 2
 X_SECOND_SINK = X_SECOND + WIDTH_SECOND / 2 + 2.4 + micron(SHIFTER["XR2P"], "w") / 2
-Y_FINGER = Y_QUAD + 6.4
+Y_FINGER = Y_TIA - 3.8
 Y_CONE, Y_CTWO = Y_TOP + 1.3, Y_TOP + 3.1
 TIA_BRANCH = width_for("Metal3", CURRENT["tia"])
 
@@ -739,8 +749,10 @@ for points in ties:
     path(points)
 
 # a resize that pushes one device into another stops here rather than in LVS
-for index, box in enumerate(PLACED):
-    for other in PLACED[index + 1:]:
+# abutted devices share an edge, which rounding can turn into an overlap
+inside = [box.enlarged(-0.01, -0.01) for box in PLACED]
+for index, box in enumerate(inside):
+    for other in inside[index + 1:]:
         if box.overlaps(other):
             sys.exit(f"loop.py: devices overlap at {box} and {other}")
 

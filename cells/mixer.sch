@@ -9,7 +9,9 @@ T {Nx=4, 0.63 mA each: low re;
 its collector capacitance is
 part of the loop's low-pass} -337.5 -152.5 0 0 0.2 0.2 {}
 T {234 fF, LO coupling} -655 -165 0 1 0.2 0.2 {}
-T {0.3 GHz corner with CLOP} -497.5 -122.5 0 0 0.2 0.2 {}
+T {1.2 GHz corner with CLOP; low,
+so that the quad bias does not
+ride on the LO rectification} -497.5 -122.5 0 0 0.2 0.2 {}
 T {Nx=4, 1.3 mA each} -237.5 67.5 0 0 0.2 0.2 {}
 T {315 fF, RF coupling} -655 55 0 1 0.2 0.2 {}
 T {0.24 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}
@@ -118,12 +120,12 @@ C {devices/lab_pin.sym} 100 -180 0 0 {name=l11 lab=qp}
 C {sg13g2_pr/cap_cmim.sym} -640 -210 0 0 {name=CLOP model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {devices/ipin.sym} -740 -240 0 0 {name=p12 lab=lop}
 C {devices/lab_wire.sym} -420 -180 0 0 {name=l13 lab=qp}
-C {sg13g2_pr/rppd.sym} -520 -150 0 0 {name=RQP w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -520 -150 0 0 {name=RQP w=1u l=2u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -520 -120 0 0 {name=l14 lab=vcm_lo}
 C {sg13g2_pr/cap_cmim.sym} 640 -210 0 1 {name=CLON model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -240 0 1 {name=l15 lab=lon}
 C {devices/lab_wire.sym} 460 -180 0 0 {name=l16 lab=qn}
-C {sg13g2_pr/rppd.sym} 520 -150 0 1 {name=RQN w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -150 0 1 {name=RQN w=1u l=2u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l17 lab=vcm_lo}
 C {sg13g2_pr/npn13G2.sym} -260 40 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/npn13G2.sym} 260 40 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}

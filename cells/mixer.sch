@@ -9,9 +9,8 @@ T {Nx=4, 0.63 mA each: low re;
 its collector capacitance is
 part of the loop's low-pass} -337.5 -152.5 0 0 0.2 0.2 {}
 T {234 fF, LO coupling} -655 -165 0 1 0.2 0.2 {}
-T {1.2 GHz corner with CLOP; low,
-so that the quad bias does not
-ride on the LO rectification} -497.5 -122.5 0 0 0.2 0.2 {}
+T {1.2 GHz corner with CLOP. At 2 kohm
+slow_hot slipped lock at 200 mVpp.} -497.5 -122.5 0 0 0.2 0.2 {}
 T {Nx=4, 1.3 mA each} -237.5 67.5 0 0 0.2 0.2 {}
 T {315 fF, RF coupling} -655 55 0 1 0.2 0.2 {}
 T {0.24 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}

@@ -6,6 +6,12 @@ concrete cases through it by hand. A second reading of the plan added two more c
 S2). The table keeps each case that held, what was changed, and the run or test that covers
 it. "Open" marks a case whose covering run is not yet part of CI.
 
+Two later reviews follow the first table. The first landing was reviewed against its own
+figures (cases F1 to F4), and the revised plan, with its new bias and sizes, went to a
+reviewer who had no part in it and was given only the specification and that plan (cases V1
+to V10). That reviewer rebuilt the circuit from the plan's values in ngspice, guessing what
+the plan left out, so its figures are its own model's and not this circuit's.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -107,3 +113,132 @@ it. "Open" marks a case whose covering run is not yet part of CI.
        every device keeps its speed and the crossed pair cancels the feed-through. Each search
        step measures the pin swing and fails the search if it exceeds vin_pp.
      - pytest case of a step whose pins exceed vin_pp; ``# step`` lines of every search
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The corners move the whole V-curve. slow_hot needed 216 mVpp at 56 GHz and did not
+       divide above 72 GHz, while fast_hot could not divide below 44 GHz. Both band edges
+       were short at once.
+     - serious
+     - Tails tied to rsil (gm holds over temperature), the loop resized for conversion gain
+       at slow_hot, and a second pole kept across the TIA outputs for the low edge.
+     - ``make sweep`` before and after (design report); rows ``divides``,
+       ``divides_40g`` and ``divides_66g``
+   * - F2
+     - The TIA cell held two 0 V sources for the stability bench, so the drawn loop could not
+       match the schematic in LVS.
+     - serious
+     - The cell holds only the kit's devices. ``tia_loop`` inserts its probes into a copy of
+       the netlist it is given, schematic or extracted, found by connectivity.
+     - ``tia_phase_margin`` on the extracted loop; pytest cases of the insertion
+   * - F3
+     - fast_hot divided 44 GHz with no margin: 40 GHz gave a ratio of 1.105 and 42 GHz needed
+       244 mVpp.
+     - serious
+     - The resized loop rolls off faster above the band.
+     - stretch row ``divides_40g`` at every corner; crossings at ff, -40 C
+   * - F4
+     - The search assumes a monotonic threshold. Near the low edge at fast_hot it failed at 200
+       and 225 mVpp and passed from 250 mVpp.
+     - minor
+     - None in the search: after a failing 200 mVpp it bisects between 200 and 400 mVpp and
+       reports the lower edge of the passing window that holds 400. The sweep marks every such
+       point. Division at exactly 200 mVpp is judged by the ``divides`` rows.
+     - ``make sweep`` table marks
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - With a beta helper the reference's VCE is two VBE, 1.67 V at slow_cold, and a helper
+       collector on vcc sees up to 2.54 V.
+     - serious
+     - None needed in the circuit: the reference has 3 kohm in its collector and the helper's
+       collector is on the vcm_in stack, which the plan had not said.
+     - ``vce_max``, which covers every bias device
+   * - V2
+     - The mixer tail does not cancel the resistor corner: the tail rppd is short, so its end
+       resistance (no sheet corner, its own temperature coefficient) is a sixth of it. The
+       tail spans 2.2 to 3.1 mA over the corners, and at slow_hot the quad and the TIA tail
+       come close to forward base-collector bias.
+     - serious
+     - Accepted: the spread is stated per corner and the stress bench judges every corner at
+       3.465 V. The largest VBC with signal is 0.33 V, on the TIA pair at the hot corners;
+       the design's 0.3 V bound applies at slow_cold and 3.135 V, where it is 0.20 V.
+     - ``levels`` at four corners; ``vce_max``; ``vbc_max_cold``
+   * - V3
+     - The crossing of ss devices with bcs passives at 100 C and 3.135 V has less I R_L than
+       slow_hot, and in the reviewer's model needed 144 mVpp against 106 at slow_hot.
+     - serious
+     - Added to the crossings as a sixth case.
+     - ``make crossings`` (design report)
+   * - V4
+     - In the reviewer's model, ff with bcs passives at -40 C did not divide 44 GHz at 3.465 V
+       or 3.135 V.
+     - serious
+     - The model had no wiring capacitance. The crossings run both supplies at ff, -40 C on the
+       extracted loop.
+     - ``make crossings``
+   * - V5
+     - The loop through the LO coupling caps and their 2 kohm bias has gain at about 1.5 GHz.
+       With an 11 mV input-pair offset the reviewer's model oscillated there, and with input
+       the output phase wandered by 1.3 to 2.5 ps.
+     - serious
+     - The quad bias resistors went to 590 ohm. With the circuit's own wiring no
+       self-oscillation was found up to 14 mV of forced input offset at slow_hot, slow_cold and
+       fast_hot; tt and ff at -40 C oscillate near 45 and 63 GHz at 18 and 14 mV, about five
+       sigma. Above about 225 mVpp at slow_hot the output still slips lock, which is open.
+     - design-time runs (design report); pending ``large_input_lock``
+   * - V6
+     - Every npn13G2 has the same 10% area sigma whatever its Nx, so a large quad or input pair
+       buys no matching, and the slow_hot margin of 16% is eaten by the samples.
+     - serious
+     - Not fixed: see the mismatch row and its attempts in the design notes.
+     - ``min_input_56g_mismatch``
+   * - V7
+     - The 1.7 ns search window judges start-up as well as sensitivity, and the seed's ``.ic``
+       sets both TIA outputs to one level, so a sample whose outputs sit apart starts from
+       its own offset instead of 1 mV.
+     - serious
+     - Kept: the window is the one the CI time allows (R8). The seed relative to each node's
+       own level is open.
+     - pending ``seed_per_sample``
+   * - V8
+     - The plan gave no resistor widths; several resistors need more width or contacts for the
+       fast_hot currents.
+     - minor
+     - Every resistor is sized for its fast_hot current, and the layout script stops if an
+       rppd or rsil is over its limit.
+     - ``layout/loop.py`` checks; design report
+   * - V9
+     - A 0.1 fF cmim across R_F cannot be drawn (the smallest is about 2 fF).
+     - minor
+     - Removed.
+     - ``tia_phase_margin``
+   * - V10
+     - Stress was reported at two corners and one frequency only, and the VBC bound is stated
+       only cold.
+     - minor
+     - The locked ``vce_max`` row runs every corner at 3.465 V at 44 and 60 GHz; VBC at the hot
+       corners is reported beside it.
+     - ``vce_max``; design report

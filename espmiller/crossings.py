@@ -17,8 +17,10 @@ CORNERS = [
     {"name": "ff_cold_high", "process": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs", "vdd": 3.465, "temp": -40},
     {"name": "ss_bcs_passives", "process": "ss", "hbt": "wcs", "res": "bcs", "cap": "bcs", "vdd": 3.3, "temp": 27},
     {"name": "ff_wcs_passives", "process": "ff", "hbt": "bcs", "res": "wcs", "cap": "wcs", "vdd": 3.3, "temp": 27},
+    {"name": "ss_bcs_hot_low", "process": "ss", "hbt": "wcs", "res": "bcs", "cap": "bcs", "vdd": 3.135, "temp": 100},
+    {"name": "ff_cold_low", "process": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs", "vdd": 3.135, "temp": -40},
 ]
-BENCHES = ("divide", "stress", "tia_loop")
+BENCHES = ("divide", "stress", "tia_loop", "sensitivity")
 BAND = ["44g", "56g", "60g"]
 EDGES = ["44g", "60g"]
 SPECS = [
@@ -34,8 +36,10 @@ SPECS = [
      "figure": "stress.vbc_max_v", "unit": "V", "at": {"fin": EDGES, "vin_pp": 0.2}, "max": 0.3},
     {"name": "tia_phase_margin", "about": "Phase margin of the TIA's shunt-feedback loop",
      "figure": "tia_loop.phase_margin_deg", "unit": "deg", "min": 45},
+    {"name": "min_input", "about": "Minimum input at 56 GHz, no mismatch", "figure": "sensitivity.min_input_mvpp",
+     "unit": "mVpp", "at": {"fin": "56g"}, "max": 150},
 ]
-DIGITS = {"divides": 4, "swing": 0, "supply_current": 1, "vce_max": 2, "vbc_max": 2, "tia_phase_margin": 0}
+DIGITS = {"divides": 4, "swing": 0, "supply_current": 1, "vce_max": 2, "vbc_max": 2, "tia_phase_margin": 0, "min_input": 0}
 
 CONFIG = "crossings.toml"
 TABLE = "table.md"

@@ -25,9 +25,9 @@ def test_table_marks_failures_and_gaps(cases):
     assert row.split(" | ")[1:4] == ["at least 300", "612", "289 (fails)"]
     row = next(line for line in lines if line.startswith("| stress.vbc_max_v (V) at 60g "))
     assert row.split(" | ")[1:3] == ["at most 0.3", "0.31 (fails)"]
-    # 12 values a corner were planned and 6 given
-    assert len(crossings.planned()) == 12
-    assert len(missing) == 12 * len(crossings.CORNERS) - 6
+    # 13 values a corner were planned and 6 given
+    assert len(crossings.planned()) == 13
+    assert len(missing) == 13 * len(crossings.CORNERS) - 6
     assert "divides at ss_bcs_passives, 44g" in missing
 
 

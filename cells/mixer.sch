@@ -151,21 +151,21 @@ C {devices/lab_pin.sym} -40 170 0 0 {name=l32 lab=vbn}
 C {devices/lab_pin.sym} 70 170 0 1 {name=l33 lab=vee}
 C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=RET w=8u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l34 lab=te}
-C {sg13g2_pr/cap_cpara.sym} -600 280 0 0 {name=W1 model=cparasitic C=10.7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 280 0 0 {name=W1 model=cparasitic C=7.1f spiceprefix=X}
 C {devices/lab_pin.sym} -600 250 0 0 {name=l35 lab=outp}
-C {sg13g2_pr/cap_cpara.sym} -510 280 0 0 {name=W3 model=cparasitic C=13f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -510 280 0 0 {name=W3 model=cparasitic C=9.8f spiceprefix=X}
 C {devices/lab_pin.sym} -510 250 0 0 {name=l36 lab=ea}
-C {sg13g2_pr/cap_cpara.sym} -420 280 0 0 {name=W5 model=cparasitic C=10.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -420 280 0 0 {name=W5 model=cparasitic C=11.1f spiceprefix=X}
 C {devices/lab_pin.sym} -420 250 0 0 {name=l37 lab=qp}
-C {sg13g2_pr/cap_cpara.sym} -330 280 0 0 {name=W7 model=cparasitic C=12f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -330 280 0 0 {name=W7 model=cparasitic C=9.9f spiceprefix=X}
 C {devices/lab_pin.sym} -330 250 0 0 {name=l38 lab=bp}
-C {sg13g2_pr/cap_cpara.sym} 280 280 0 0 {name=W2 model=cparasitic C=10.7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 280 280 0 0 {name=W2 model=cparasitic C=7.1f spiceprefix=X}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l39 lab=outn}
-C {sg13g2_pr/cap_cpara.sym} 370 280 0 0 {name=W4 model=cparasitic C=13f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 370 280 0 0 {name=W4 model=cparasitic C=9.8f spiceprefix=X}
 C {devices/lab_pin.sym} 370 250 0 0 {name=l40 lab=eb}
-C {sg13g2_pr/cap_cpara.sym} 460 280 0 0 {name=W6 model=cparasitic C=10.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 460 280 0 0 {name=W6 model=cparasitic C=11.1f spiceprefix=X}
 C {devices/lab_pin.sym} 460 250 0 0 {name=l41 lab=qn}
-C {sg13g2_pr/cap_cpara.sym} 550 280 0 0 {name=W8 model=cparasitic C=12f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 550 280 0 0 {name=W8 model=cparasitic C=9.9f spiceprefix=X}
 C {devices/lab_pin.sym} 550 250 0 0 {name=l42 lab=bn}
-C {sg13g2_pr/cap_cpara.sym} 640 280 0 0 {name=W9 model=cparasitic C=11f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 280 0 0 {name=W9 model=cparasitic C=10.4f spiceprefix=X}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l43 lab=tail}

@@ -109,11 +109,11 @@ C {devices/opin.sym} 760 40 0 0 {name=p15 lab=outn}
 C {devices/opin.sym} 760 0 0 0 {name=p16 lab=outp}
 C {devices/opin.sym} 760 80 0 0 {name=p17 lab=midp}
 C {devices/opin.sym} 760 120 0 0 {name=p18 lab=midn}
-C {sg13g2_pr/cap_cpara.sym} -20 150 0 0 {name=W1 model=cparasitic C=4.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -20 150 0 0 {name=W1 model=cparasitic C=4.3f spiceprefix=X}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l19 lab=midp}
-C {sg13g2_pr/cap_cpara.sym} 70 150 0 0 {name=W2 model=cparasitic C=4.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 70 150 0 0 {name=W2 model=cparasitic C=4.3f spiceprefix=X}
 C {devices/lab_pin.sym} 70 120 0 0 {name=l20 lab=midn}
-C {sg13g2_pr/cap_cpara.sym} 160 150 0 0 {name=W3 model=cparasitic C=6.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 160 150 0 0 {name=W3 model=cparasitic C=6.6f spiceprefix=X}
 C {devices/lab_pin.sym} 160 120 0 0 {name=l21 lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 250 150 0 0 {name=W4 model=cparasitic C=6.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 250 150 0 0 {name=W4 model=cparasitic C=6.6f spiceprefix=X}
 C {devices/lab_pin.sym} 250 120 0 0 {name=l22 lab=outn}

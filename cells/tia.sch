@@ -106,9 +106,9 @@ C {devices/ipin.sym} -440 240 0 0 {name=p16 lab=itia}
 C {devices/lab_pin.sym} -290 300 0 0 {name=l17 lab=vee}
 C {sg13g2_pr/rsil.sym} -220 400 0 1 {name=RER w=1.5u l=69u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -220 350 0 1 {name=l18 lab=tre}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=W1 model=cparasitic C=7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=W1 model=cparasitic C=7.2f spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l19 lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 290 400 0 0 {name=W2 model=cparasitic C=7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 290 400 0 0 {name=W2 model=cparasitic C=7.2f spiceprefix=X}
 C {devices/lab_pin.sym} 290 370 0 0 {name=l20 lab=outn}
-C {sg13g2_pr/cap_cpara.sym} 380 400 0 0 {name=W3 model=cparasitic C=17f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 380 400 0 0 {name=W3 model=cparasitic C=14.6f spiceprefix=X}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l21 lab=te}

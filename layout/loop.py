@@ -567,6 +567,8 @@ for side, names in SIDES.items():
     x_hub = amplifier.x + side * 2.2
     rect("Metal1", x_hub + side * 0.45, amplifier.collector.top - 0.1, amplifier.x, y_tia + 0.35)
     via(x_hub, y_tia, "Metal1", "Metal4")
+    # TIA outputs named for the benches' seed, which a planted fault's extraction keeps only where labelled
+    label("Metal4", "tian" if side < 0 else "tiap", x_hub, y_tia)
 
     x_load = side * X_LOAD
     size = MIXER[names["rl"]]

@@ -57,14 +57,14 @@ test: pytest signoff
 plots: device sim
 	$(PYTHON) -m espmiller.plots doc/figures
 
-sweep: cells
+sweep: cells layout
 	$(PYTHON) -m espmiller.sweep doc/figures --jobs $(JOBS) --signoff $(SIGNOFF) --out build/sweep
 
-crossings: cells
+crossings: cells layout
 	$(PYTHON) -m espmiller.crossings build/crossings --jobs $(JOBS) --signoff $(SIGNOFF)
 
 # one search, so one core whatever JOBS says
-offset-search: cells
+offset-search: cells layout
 	$(PYTHON) -m espmiller.configs build/offset/offset_$(OFFSET_MV)mv.toml --offset-mv $(OFFSET_MV)
 	$(SIGNOFF) sim build/offset/offset_$(OFFSET_MV)mv.toml forced_offset --corner $(CORNER) --samples 0 --at fin=$(FIN) -j 1 \
 	  --out build/offset/$(CORNER)_$(OFFSET_MV)mv

@@ -7,7 +7,7 @@ E {}
 T {Nx=8, 5.0 mA} 2.5 -252.5 0 0 0.2 0.2 {}
 T {One VBE below vcc: the followers see
 1.0 V VCE, inside the 1.6 V limit.} 110 -330 0 0 0.2 0.2 {}
-T {0.24 V drop} 15 -125 0 0 0.2 0.2 {}
+T {0.32 V drop} 15 -125 0 0 0.2 0.2 {}
 T {Keeps QP and QN under 1.45 V VCE
 at -40 C and 3.465 V.} 110 -190 0 0 0.2 0.2 {}
 T {Nx=4, 2.5 mA each} -137.5 7.5 0 0 0.2 0.2 {}
@@ -57,7 +57,7 @@ C {devices/iopin.sym} -360 260 0 1 {name=p2 lab=vee}
 C {sg13g2_pr/npn13G2.sym} -20 -280 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 70 -280 0 1 {name=l3 lab=vee}
 C {devices/lab_pin.sym} 0 -225 0 0 {name=l4 lab=dc}
-C {sg13g2_pr/rsil.sym} 0 -170 0 0 {name=RC w=8u l=53.7u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -170 0 0 {name=RC w=8u l=72u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -60 -100 0 0 {name=l12 lab=cb}
 C {sg13g2_pr/npn13G2.sym} -160 -20 0 0 {name=QP model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/npn13G2.sym} 160 -20 0 1 {name=QN model=npn13G2 spiceprefix=X Nx=4}

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from espmiller.configs import derived, load, write
 from espmiller.measure import MeasurementError
+from espmiller.sweep import source_state
 
 # Devices are hbt (with process for the kit's MOS libraries); a missing res or cap is typical.
 CORNERS = [
@@ -128,15 +129,6 @@ def table(values, run):
                for corner in CORNERS]
     lines += ["", "Corners (res and cap typical where not given): " + "; ".join(corners) + "."]
     return "\n".join(lines) + "\n", missing
-
-
-def source_state():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if commit.returncode != 0:
-        raise MeasurementError("git rev-parse failed: " + commit.stderr.strip())
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "spice", "benches", "signoff"],
-                             capture_output=True, text=True).stdout.strip()
-    return f"commit {commit.stdout.strip()}" + (" with local changes" if changed else "")
 
 
 def main(argv=None):

@@ -1,14 +1,13 @@
 """Sensitivity search with the input pair's offset forced by a DC source in a copy of the netlist."""
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from espmiller.measure import MeasurementError
 from espmiller.netlist import Netlist, instances, node_name, splice
-from espmiller.post import input_frequency, signoff_folder
+from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
 from espmiller.sensitivity import fill, search
 
@@ -71,16 +70,6 @@ def force_offset(netlist, place, paths, offset_v):
     return below[0], base, resistor.name
 
 
-def _input_file(variable):
-    text = os.environ.get(variable)
-    if not text:
-        raise MeasurementError(f"{variable} is not set")
-    path = Path(text).resolve()
-    if not path.is_file():
-        raise MeasurementError(f"{variable} = {text}: no such file")
-    return path
-
-
 def forced_netlist(template, folder, header, netlist_path, fin, offset_v):
     """The edited netlist's text, and where the offset went, for the one place that the bench instantiates."""
     deck = Path(folder) / HIERARCHY_DECK
@@ -112,10 +101,10 @@ def main(argv=None):
         if not arguments.template.is_file():
             raise MeasurementError(f"{arguments.template}: no such deck template")
         folder = signoff_folder()
-        header = _input_file("SIGNOFF_HEADER")
+        header = input_file("SIGNOFF_HEADER")
         fin = input_frequency()
         text, (path, base, resistor) = forced_netlist(arguments.template, folder, header,
-                                                      _input_file("SIGNOFF_NETLIST"), fin, arguments.offset_mv / 1e3)
+                                                      input_file("SIGNOFF_NETLIST"), fin, arguments.offset_mv / 1e3)
         copy = folder / NETLIST_COPY
         copy.write_text(text)
         print(f"# {arguments.offset_mv:g} mV in series with {path}.{resistor}, raising {path}.{base}", flush=True)

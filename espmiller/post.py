@@ -51,6 +51,17 @@ def input_frequency():
     return fin
 
 
+def input_file(variable):
+    """A file that signoff names in the environment, such as SIGNOFF_NETLIST."""
+    text = os.environ.get(variable)
+    if not text:
+        raise MeasurementError(f"{variable} is not set")
+    path = Path(text).resolve()
+    if not path.is_file():
+        raise MeasurementError(f"{variable} = {text}: no such file")
+    return path
+
+
 def signoff_folder():
     text = os.environ.get("SIGNOFF_DIR")
     if not text:

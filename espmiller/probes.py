@@ -9,6 +9,7 @@ from pathlib import Path
 
 from espmiller.measure import MeasurementError, check_log
 from espmiller.netlist import Netlist, instances, node_name, splice
+from espmiller.post import input_file
 
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
@@ -100,16 +101,6 @@ def fill(template, values):
     return template
 
 
-def _input_file(variable):
-    text = os.environ.get(variable)
-    if not text:
-        raise MeasurementError(f"{variable} is not set")
-    path = Path(text).resolve()
-    if not path.is_file():
-        raise MeasurementError(f"{variable} = {text}: no such file")
-    return path
-
-
 def place_in_deck(template, folder, header, netlist_path, benches, place):
     """Path and port nodes of the one instance of the place's subcircuit below the bench's INSTANCE."""
     values = {name: "0" for name in PLACEHOLDERS}
@@ -176,7 +167,7 @@ def main(argv=None):
         if not text:
             raise MeasurementError("SIGNOFF_DIR is not set")
         folder = Path(text)
-        header, netlist_path = _input_file("SIGNOFF_HEADER"), _input_file("SIGNOFF_NETLIST")
+        header, netlist_path = input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST")
 
         netlist, path, ports, probes = choose(netlist_path.read_text(errors="replace"), template, folder, header,
                                               netlist_path, benches)

@@ -1,14 +1,13 @@
 """Minimum input amplitude at SIGNOFF_FIN, by bisection over ngspice runs of a deck template."""
 
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from espmiller.measure import MeasurementError, NoOutput, check_log, pin_swing_mvpp, ratio, swing_mvpp
-from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_frequency, output,
+from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_file, input_frequency, output,
                             signoff_folder, spice_number)
 from espmiller.search import SearchError, bisect, passes
 from espmiller.waveform import column, read_table
@@ -30,16 +29,6 @@ def fill(template, header, netlist, fin, vin_mvpp, benches=None):
     for name, value in values.items():
         template = template.replace(name, value)
     return template
-
-
-def _input_file(variable):
-    text = os.environ.get(variable)
-    if not text:
-        raise MeasurementError(f"{variable} is not set")
-    path = Path(text).resolve()
-    if not path.is_file():
-        raise MeasurementError(f"{variable} = {text}: no such file")
-    return path
 
 
 def _measured(function, *arguments):
@@ -115,8 +104,8 @@ def main(argv=None):
         template = Path(argv[0])
         if not template.is_file():
             raise MeasurementError(f"{template}: no such deck template")
-        result, offset = search(template, signoff_folder(), _input_file("SIGNOFF_HEADER"),
-                                _input_file("SIGNOFF_NETLIST"), input_frequency())
+        result, offset = search(template, signoff_folder(), input_file("SIGNOFF_HEADER"),
+                                input_file("SIGNOFF_NETLIST"), input_frequency())
     except (MeasurementError, SearchError, OSError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1

@@ -143,6 +143,10 @@ class Netlist:
         element.nodes[matches[0]] = new
         self._replaced[element.first] = (element.last, element.line())
 
+    def replace(self, element, line):
+        """The element's statement written anew."""
+        self._replaced[element.first] = (element.last, line)
+
     def add(self, subcircuit, line):
         """A line before the subcircuit's .ends, or at the top level for None (before any .end)."""
         where = subcircuit.end if subcircuit is not None else self._end

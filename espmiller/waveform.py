@@ -22,14 +22,14 @@ def _text(path):
     return data
 
 
-def read_table(path):
-    """Columns of a wrdata table (wr_singlescale, wr_vecnames) by lower-case name."""
+def read_table(path, scale="time"):
+    """Columns of a wrdata table (wr_singlescale, wr_vecnames) by lower-case name, its scale first."""
     lines = _text(path).decode("latin-1").splitlines()
     names = lines[0].lower().split()
     if len(set(names)) != len(names):
         raise MeasurementError(f"{path}: repeated column names {names}; write it with wr_singlescale")
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path}: the first column is {names[:1]}, not time")
+    if not names or names[0] != scale:
+        raise MeasurementError(f"{path}: the first column is {names[:1]}, not {scale}")
 
     rows = []
     for number, line in enumerate(lines[1:], 2):

@@ -1,0 +1,365 @@
+"""Describing-function model of the regenerative divider: locking range, output swing and additive jitter.
+
+The quad multiplies the input pair's current by its own switching function,
+
+    i_o(t) = i_d(t) s(t),   i_d(t) = I_c tanh(x cos(2 w t + theta)),   s(t) = tanh(v_e(t) / (2 V_T)),
+
+where v_e is the quad's base drive v_q seen through its own transconductance against frequency,
+V_e,k = G_q(k f_out) V_q,k, normalised to the tanh's slope at its centre,
+and the loop returns each odd harmonic k of the output to the quad's bases and to the output,
+
+    V_q,k = Z_q(k f_out) I_o,k,   V_out,k = Z_out(k f_out) I_o,k,
+
+where Z_q and Z_out are small-signal, except that the fundamental's are taken at its own amplitude |I_o,1|
+(a describing function of the TIA and the followers).
+The balance holds v_q's fundamental real, which sets the input's phase: theta = -arg Z_q(f_out) when the
+harmonics are small. The sum term f_in + f_out is the k = 3 term of the same balance."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from espmiller.measure import MeasurementError
+from espmiller.search import MIN_SWING_MVPP
+
+HARMONICS = (1, 3, 5, 7)
+POINTS = 512           # samples of one output period
+ITERATIONS = 3000
+DAMPING = 0.5
+TOLERANCE = 1e-7       # V, on every harmonic of v_q
+DECAYED = 1e-6         # V of v_q's fundamental: the loop has died out
+# v_q's fundamental at the start, as the transistor runs start from a 1 mV seed: a state that the loop cannot
+# grow into from there does not count
+START_V = 1e-3
+LOW_MVPP, HIGH_MVPP = 5.0, 400.0
+RESOLUTION_MVPP = 0.1
+
+
+def tanh_fundamental(x):
+    """Fundamental of tanh(x cos p), so that tanh(x cos p) = D(x) cos p + higher harmonics."""
+    phase = 2 * np.pi * (np.arange(POINTS) + 0.5) / POINTS
+    return float(2 * np.mean(np.tanh(x * np.cos(phase)) * np.cos(phase)))
+
+
+@dataclass
+class Conversion:
+    """The input pair's current at f_in: i_d = current tanh((vin_pp / scale) cos p)."""
+    current: float  # A
+    scale: float    # V of vin_pp
+
+    def fundamental(self, vin_pp):
+        return self.current * tanh_fundamental(vin_pp / self.scale)
+
+
+def fit_conversion(points):
+    """Conversion through measured (vin_pp, fundamental) points, least squares relative to each point."""
+    points = [(float(vin), float(current)) for vin, current in points]
+    if len(points) < 2:
+        raise MeasurementError(f"{len(points)} conversion points, at least 2 needed")
+    if any(vin <= 0 or current <= 0 for vin, current in points):
+        raise MeasurementError(f"conversion points must be positive: {points}")
+    vin = np.array([point[0] for point in points])
+    current = np.array([point[1] for point in points])
+    best = None
+    for scale in np.geomspace(vin.min() / 20, vin.max() * 20, 4000):
+        shape = np.array([tanh_fundamental(value / scale) for value in vin]) / current
+        fitted = np.sum(shape) / np.sum(shape ** 2)
+        error = float(np.sqrt(np.mean((fitted * shape - 1) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, scale, fitted)
+    error, scale, fitted = best
+    if scale in (vin.min() / 20, vin.max() * 20):
+        raise MeasurementError("the conversion's scale lies at the end of its scan")
+    return Conversion(float(fitted), float(scale)), error
+
+
+class Response:
+    """A complex response tabulated against frequency, interpolated on a log scale; zero above its table."""
+
+    def __init__(self, frequency, values):
+        frequency = np.asarray(frequency, float)
+        values = np.asarray(values, complex)
+        if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+            raise MeasurementError("a response needs rising positive frequencies")
+        self.frequency, self.values = frequency, values
+
+    def __call__(self, frequency):
+        if frequency < self.frequency[0]:
+            raise MeasurementError(f"{frequency:.4g} Hz lies below the response's table")
+        if frequency > self.frequency[-1]:
+            return 0j
+        where = np.log(frequency)
+        grid = np.log(self.frequency)
+        return complex(np.interp(where, grid, self.values.real), np.interp(where, grid, self.values.imag))
+
+
+class Return:
+    """Z_q and Z_out at f_out against the amplitude of the quad's output current, from the small-signal value at
+    zero to the largest measured, held beyond it."""
+
+    def __init__(self, small_signal_quad, small_signal_output, points):
+        points = sorted(points, key=lambda point: point[0])
+        if not points or points[0][0] <= 0:
+            raise MeasurementError("a return needs positive current amplitudes")
+        self.amplitude = np.array([0.0] + [point[0] for point in points])
+        self.quad = np.array([small_signal_quad] + [point[1] for point in points], complex)
+        self.output = np.array([small_signal_output] + [point[2] for point in points], complex)
+
+    def __call__(self, amplitude):
+        def at(values):
+            return complex(np.interp(amplitude, self.amplitude, values.real),
+                           np.interp(amplitude, self.amplitude, values.imag))
+        return at(self.quad), at(self.output)
+
+
+@dataclass
+class Divider:
+    quad_thermal_voltage: float  # V
+    quad_response: Response      # the quad's transconductance over its tanh's centre slope
+    conversion: Conversion
+    quad_impedance: Response     # V per A
+    output_impedance: Response   # V per A
+    returns: dict = None         # f_out: Return, where measured
+
+
+@dataclass
+class State:
+    """One balance: v_q's and the output's harmonics, the input's phase, and the waveforms over one period."""
+    fin: float
+    vin_pp: float
+    quad: dict
+    output: dict
+    theta: float
+    quad_wave: np.ndarray
+    output_wave: np.ndarray
+    switching: np.ndarray
+
+    @property
+    def swing_mvpp(self):
+        return 1e3 * float(self.output_wave.max() - self.output_wave.min())
+
+    @property
+    def crossings(self):
+        """Sign changes of the output over one period; a divided output has two."""
+        signs = np.sign(self.output_wave - self.output_wave.mean())
+        return int(np.count_nonzero(signs != np.roll(signs, 1)))
+
+    @property
+    def divides(self):
+        return self.crossings == 2
+
+    def slope(self):
+        """Mean |dv/dt| of the output at its crossings, in V/s."""
+        fout = self.fin / 2
+        time = np.arange(POINTS) / (POINTS * fout)
+        derivative = sum((2j * np.pi * k * fout * value * np.exp(2j * np.pi * k * fout * time)).real
+                         for k, value in self.output.items())
+        signs = np.sign(self.output_wave - self.output_wave.mean())
+        crossing = signs != np.roll(signs, 1)
+        return float(np.mean(np.abs(derivative[crossing])))
+
+
+def waveform(harmonics, points=POINTS):
+    phase = 2 * np.pi * np.arange(points) / points
+    return sum((value * np.exp(1j * k * phase)).real for k, value in harmonics.items())
+
+
+def balance(divider, fin, vin_pp, start=START_V, harmonics=HARMONICS):
+    """The loop's steady state at fin and vin_pp, or None where it dies out or does not settle."""
+    fout = fin / 2
+    phase = 2 * np.pi * np.arange(POINTS) / POINTS
+    quad_z = {k: divider.quad_impedance(k * fout) for k in harmonics}
+    quad_g = {k: divider.quad_response(k * fout) for k in harmonics}
+    output_z = {k: divider.output_impedance(k * fout) for k in harmonics}
+    returned = (divider.returns or {}).get(fout)
+    drive = vin_pp / divider.conversion.scale
+    # the input's phase is the reference while iterating; v_q's settles where the loop returns it to itself
+    pair = divider.conversion.current * np.tanh(drive * np.cos(2 * phase))
+    quad = {k: (start if k == 1 else 0j) for k in harmonics}
+    for _ in range(ITERATIONS):
+        drive_quad = {k: quad_g[k] * value for k, value in quad.items()}
+        switching = np.tanh(waveform(drive_quad) / (2 * divider.quad_thermal_voltage))
+        current = pair * switching
+        currents = {k: 2 * np.mean(current * np.exp(-1j * k * phase)) for k in harmonics}
+        if returned is not None:
+            quad_z[1], output_z[1] = returned(abs(currents[1]))
+        new = {k: quad_z[k] * currents[k] for k in harmonics}
+        if abs(new[1]) < DECAYED:
+            return None
+        step = max(abs(new[k] - quad[k]) for k in harmonics)
+        quad = {k: DAMPING * new[k] + (1 - DAMPING) * quad[k] for k in harmonics}
+        if step < TOLERANCE:
+            # phase condition: with v_q's fundamental as the time origin, the input sits at theta
+            turn = np.angle(quad[1])
+            quad = {k: value * np.exp(-1j * k * turn) for k, value in quad.items()}
+            output = {k: output_z[k] * currents[k] * np.exp(-1j * k * turn) for k in harmonics}
+            theta = float((-2 * turn + np.pi) % (2 * np.pi) - np.pi)
+            switching = np.roll(switching, -int(round(turn / (2 * np.pi) * POINTS)))
+            return State(fin, vin_pp, quad, output, theta, waveform(quad), waveform(output), switching)
+    return None
+
+
+def small_signal_gain(divider, fin, vin_pp):
+    """The loop's gain for a small output: |Z_q(f_out) G_q(f_out)| I_d1 / (4 V_T)."""
+    fout = fin / 2
+    return (abs(divider.quad_impedance(fout) * divider.quad_response(fout)) * divider.conversion.fundamental(vin_pp)
+            / (4 * divider.quad_thermal_voltage))
+
+
+def passes(divider, fin, vin_pp, harmonics=HARMONICS):
+    """The transistor search's criterion: divided, with enough swing for the next stage."""
+    state = balance(divider, fin, vin_pp, harmonics=harmonics)
+    return state is not None and state.divides and state.swing_mvpp >= MIN_SWING_MVPP
+
+
+def bisect(step, low, high):
+    if step(low):
+        raise MeasurementError(f"the model passes at {low:g} mVpp: it regenerates without input")
+    if not step(high):
+        return None
+    while high - low > RESOLUTION_MVPP:
+        middle = 0.5 * (low + high)
+        if step(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def min_input_mvpp(divider, fin, low=LOW_MVPP, high=HIGH_MVPP, harmonics=HARMONICS):
+    """Smallest vin_pp that passes, by bisection; None where the top fails."""
+    return bisect(lambda vin_mvpp: passes(divider, fin, vin_mvpp / 1e3, harmonics), low, high)
+
+
+def onset_mvpp(divider, fin, low=LOW_MVPP, high=HIGH_MVPP):
+    """Small-signal threshold, where small_signal_gain reaches one."""
+    return bisect(lambda vin_mvpp: small_signal_gain(divider, fin, vin_mvpp / 1e3) >= 1, low, high)
+
+
+def integrated(frequency, density):
+    """Integral of a density over its frequencies, trapezoidal, in the density's unit times Hz."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("a noise spectrum needs rising frequencies")
+    if np.any(density < 0) or not np.isfinite(density).all():
+        raise MeasurementError("a noise density must be finite and not negative")
+    return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+
+
+@dataclass
+class Jitter:
+    balanced_v: float   # rms output noise, quad balanced
+    switched_v: float   # rms output noise, quad held switched, both ways averaged
+    balanced_weight: float
+    slope: float        # V/s
+    seconds: float
+
+
+def jitter(state, balanced_variance, switched_variance):
+    """Output noise weighted over the LO cycle by the quad's state, over the output's slope at its crossings.
+
+    The balanced weight is the mean of 1 - s^2 over the cycle, where the quad passes small signals."""
+    weight = float(np.mean(1 - state.switching ** 2))
+    variance = weight * balanced_variance + (1 - weight) * switched_variance
+    slope = state.slope()
+    if slope <= 0:
+        raise MeasurementError("the output has no slope at its crossings")
+    return Jitter(math.sqrt(balanced_variance), math.sqrt(switched_variance), weight, slope,
+                  math.sqrt(variance) / slope)
+
+
+VIN_SWING_MVPP = 200.0   # the swing row's input, as in the transistor rows
+NOISE_BAND = "10 kHz to 100 GHz"
+
+
+def divider(blocks):
+    """The model's parameters from the block benches at one corner."""
+    quad = blocks.quad
+    frequency, transconductance = blocks.quad_transconductance
+    centre = quad.current / (2 * quad.thermal_voltage)
+    conversion, _ = fit_conversion(blocks.conversion)
+    quad_impedance = Response(blocks.frequency, blocks.quad_impedance)
+    output_impedance = Response(blocks.frequency, blocks.output_impedance)
+    fout = blocks.fin / 2
+    returns = {fout: Return(quad_impedance(fout), output_impedance(fout), blocks.returns)}
+    return Divider(quad.thermal_voltage, Response(frequency, np.asarray(transconductance) / centre), conversion,
+                   quad_impedance, output_impedance, returns)
+
+
+def at(frequency, values, where):
+    return complex(Response(frequency, values)(where))
+
+
+def figures(blocks):
+    """Every figure of the model at the blocks' corner and input frequency, by name."""
+    model = divider(blocks)
+    fin, fout = blocks.fin, blocks.fin / 2
+    _, conversion_error = fit_conversion(blocks.conversion)
+    values = {}
+
+    minimum = min_input_mvpp(model, fin)
+    if minimum is None:
+        raise MeasurementError(f"no passing top: the model does not divide {fin / 1e9:g} GHz at {HIGH_MVPP:g} mVpp")
+    values["min_input_mvpp"] = minimum
+    onset = onset_mvpp(model, fin)
+    values["onset_mvpp"] = math.nan if onset is None else onset
+
+    state = balance(model, fin, VIN_SWING_MVPP / 1e3)
+    if state is None or not state.divides:
+        raise MeasurementError(f"the model does not divide {fin / 1e9:g} GHz at {VIN_SWING_MVPP:g} mVpp")
+    values["swing_mvpp"] = state.swing_mvpp
+    values["theta_deg"] = math.degrees(state.theta)
+
+    balanced = integrated(*blocks.noise["balanced"])
+    switched = 0.5 * (integrated(*blocks.noise["held_plus"]) + integrated(*blocks.noise["held_minus"]))
+    estimate = jitter(state, balanced, switched)
+    values["jitter_fs"] = estimate.seconds * 1e15
+    values["noise_balanced_mv"] = estimate.balanced_v * 1e3
+    values["noise_switched_mv"] = estimate.switched_v * 1e3
+    values["balanced_weight"] = estimate.balanced_weight
+    values["slope_mv_per_ps"] = estimate.slope * 1e-9
+
+    values["quad_current_ma"] = blocks.quad.current * 1e3
+    values["quad_thermal_voltage_mv"] = blocks.quad.thermal_voltage * 1e3
+    values["quad_transconductance_fout_ms"] = abs(at(*blocks.quad_transconductance, fout)) * 1e3
+    values["pair_current_ma"] = blocks.pair.current * 1e3
+    values["pair_thermal_voltage_mv"] = blocks.pair.thermal_voltage * 1e3
+    values["pair_transconductance_fin_ms"] = abs(at(*blocks.pair_transconductance, fin)) * 1e3
+    values["conversion_current_ma"] = model.conversion.current * 1e3
+    values["conversion_scale_mv"] = model.conversion.scale * 1e3
+    values["conversion_fit_error_pct"] = conversion_error * 100
+    values["loop_impedance_ohm"] = abs(model.quad_impedance(fout))
+    values["loop_phase_deg"] = math.degrees(np.angle(model.quad_impedance(fout)))
+    values["output_impedance_ohm"] = abs(model.output_impedance(fout))
+    values["buffer_gain"] = float(np.interp(np.log(fout), np.log(blocks.frequency), blocks.buffer_gain))
+    return values
+
+
+def main(argv=None):
+    import sys
+
+    from espmiller.blocks import measure
+    from espmiller.post import input_file, input_frequency, signoff_folder
+
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m espmiller.model BENCHES", file=sys.stderr)
+        return 1
+    try:
+        blocks = measure(signoff_folder(), argv[0], input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST"),
+                         input_frequency())
+        values = figures(blocks)
+    except (MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("# every figure below is the model's: a describing-function balance on block benches of the schematic"
+          " cells with wire loads from the extraction")
+    print(f"# jitter_fs is an estimate from .noise ({NOISE_BAND}), since ngspice has no periodic noise analysis")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

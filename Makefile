@@ -11,7 +11,7 @@ LOOP_CELLS = mixer tia shifter
 
 include cells/netlist.mk
 
-.PHONY: all device sim test pytest signoff plots sweep crossings offset-search clean layout layout-figure
+.PHONY: all device sim test pytest signoff plots sweep temperature duty crossings offset-search clean layout layout-figure
 all: cells layout device
 
 # The drawn loop brings its own wiring, so its schematic drops the cells' wire loads.
@@ -59,6 +59,12 @@ plots: device sim
 
 sweep: cells layout
 	$(PYTHON) -m espmiller.sweep doc/figures --jobs $(JOBS) --signoff $(SIGNOFF) --out build/sweep
+
+temperature: cells layout
+	$(PYTHON) -m espmiller.temperature doc/figures --jobs $(JOBS) --signoff $(SIGNOFF) --out build/temperature
+
+duty: cells layout
+	$(PYTHON) -m espmiller.quality doc/figures --jobs $(JOBS) --signoff $(SIGNOFF) --out build/duty
 
 crossings: cells layout
 	$(PYTHON) -m espmiller.crossings build/crossings --jobs $(JOBS) --signoff $(SIGNOFF)

@@ -1,5 +1,7 @@
 """Transient measurements of the divider's output, input pins and supply."""
 
+import math
+
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
@@ -7,6 +9,7 @@ FLAT_MV = 5.0
 HYSTERESIS = 0.1
 LOCAL_PERIODS = 2
 MIN_SAMPLES_PER_PERIOD = 8
+FOURIER_STEPS_PER_PERIOD = 32
 SETTLED_PERIODS = 5
 SETTLED_SPREAD = 0.1
 MIN_STARTUP_PERIODS = 10
@@ -77,29 +80,90 @@ def pin_swing_mvpp(time, values, start, stop):
     return swing
 
 
-def swing_mvpp(time, differential, fout, cycles=10):
-    """Peak-to-peak in mV over the last cycles output periods."""
-    time, differential = _series(time, differential, "output")
-    fout = _positive(fout, "fout")
+def _last_periods(time, fout, cycles):
+    """Start of the last cycles output periods, checked against the record's length and sampling."""
     start = time[-1] - cycles / fout
     if start < time[0] - 1e-9 * (time[-1] - time[0]):
         raise MeasurementError(f"{cycles} output periods ({cycles / fout:.6g} s) are longer than the record")
 
     samples = np.count_nonzero(time >= start)
     if samples < MIN_SAMPLES_PER_PERIOD * cycles:
-        raise MeasurementError(f"{samples} samples over {cycles} output periods: too coarse for a peak")
+        raise MeasurementError(f"{samples} samples over {cycles} output periods: too coarse")
+    return max(start, time[0])
+
+
+def _clipped(time, values, start, stop):
+    """The samples between start and stop, with the values at start and stop interpolated."""
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return points, levels
+
+
+def swing_mvpp(time, differential, fout, cycles=10):
+    """Peak-to-peak in mV over the last cycles output periods."""
+    time, differential = _series(time, differential, "output")
+    fout = _positive(fout, "fout")
+    start = _last_periods(time, fout, cycles)
     return pin_swing_mvpp(time, differential, start, time[-1])
 
 
 def average(time, values, start, stop):
     """Time-weighted mean between start and stop, trapezoidal."""
     time, values = _series(time, values, "signal")
-    start, stop = _window(time, start, stop)
+    points, levels = _clipped(time, values, start, stop)
+    return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(points)) / (points[-1] - points[0]))
 
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
-    return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(points)) / (stop - start))
+
+def duty_cycle_pct(time, differential, fout, cycles=10):
+    """Percentage of the last cycles output periods during which the output is positive.
+
+    Each step counts as a straight line, so a zero crossing falls where it is interpolated."""
+    time, differential = _series(time, differential, "output")
+    fout = _positive(fout, "fout")
+    start = _last_periods(time, fout, cycles)
+    pin_swing_mvpp(time, differential, start, time[-1])  # raises where flat
+    points, levels = _clipped(time, differential, start, time[-1])
+
+    # positive part of each step: all, none, or the share on the positive side of its crossing
+    first, second = levels[:-1], levels[1:]
+    magnitude = np.abs(first) + np.abs(second)
+    positive = np.maximum(first, 0) + np.maximum(second, 0)
+    share = np.divide(positive, magnitude, out=np.zeros_like(magnitude), where=magnitude > 0)
+    return float(100 * np.sum(share * np.diff(points)) / (points[-1] - points[0]))
+
+
+def _amplitude(points, levels, frequency):
+    """Amplitude of the component at frequency, trapezoidal over the samples."""
+    product = levels * np.exp(-2j * np.pi * frequency * points)
+    integral = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(points))
+    return float(2 * np.abs(integral) / (points[-1] - points[0]))
+
+
+def feedthrough_dbc(time, differential, fin, cycles=10):
+    """The output's component at fin against its component at fin / 2, in dB, over the last cycles output periods.
+
+    The window holds whole periods of both, so with the output locked to fin / 2 neither leaks into the other
+    or into any harmonic, and no taper is applied. An output that is not locked leaks, and its ratio fails.
+    The input's feed-through and the output's own second harmonic both fall at fin, and are not told apart."""
+    time, differential = _series(time, differential, "output")
+    fin = _positive(fin, "fin")
+    start = _last_periods(time, fin / 2, cycles)
+    pin_swing_mvpp(time, differential, start, time[-1])  # raises where flat
+    points, levels = _clipped(time, differential, start, time[-1])
+
+    # Steps that lengthen on one half of the output period leak into fin: below -60 dBc at this bound, and
+    # below -75 dBc at the decks' 0.25 ps.
+    if np.diff(points).max() > 1 / (FOURIER_STEPS_PER_PERIOD * fin):
+        raise MeasurementError(f"a step of {np.diff(points).max():.3g} s is too coarse for {fin:.4g} Hz")
+    half = _amplitude(points, levels, fin / 2)
+    if 2e3 * half < FLAT_MV:
+        raise NoOutput(f"no component at fin / 2: {2e3 * half:.3g} mVpp")
+    full = _amplitude(points, levels, fin)
+    if full == 0:
+        return -math.inf
+    return float(20 * np.log10(full / half))
 
 
 def rising_crossings(time, differential, fin):

@@ -6,8 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from espmiller.measure import (MeasurementError, NoOutput, average, check_log, cycles_to_90pct, pin_swing_mvpp, ratio,
-                               swing_mvpp)
+from espmiller.measure import (MeasurementError, NoOutput, average, check_log, cycles_to_90pct, duty_cycle_pct,
+                               feedthrough_dbc, pin_swing_mvpp, ratio, swing_mvpp)
 from espmiller.waveform import column, read_table
 
 # wrdata columns
@@ -121,6 +121,11 @@ def divide_figures(table, fin, source=WAVE_FILE):
 
     pins = column(table, INP, source) - column(table, INN, source)
     figures["vin_pin_mvpp"] = pin_swing_mvpp(time, pins, start, stop)
+
+    # printed, no row
+    differential = output(table, source)[1]
+    figures["duty_cycle_pct"] = undivided(duty_cycle_pct, time, differential, fin / 2, WINDOW_CYCLES)
+    figures["feedthrough_dbc"] = undivided(feedthrough_dbc, time, differential, fin, WINDOW_CYCLES)
     return figures
 
 

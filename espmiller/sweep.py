@@ -20,6 +20,7 @@ TABLE = "frequency_sweep.rst"
 FIGURE = "frequency_sweep.png"
 LOG = "sim.log"
 STATE = "sources.txt"
+COMMAND = "command.txt"
 
 RESULT = re.compile(r"^min_input_mvpp\s*=\s*(\S+)\s*$", re.MULTILINE)
 STEP = re.compile(r"^# step (\d+) vin=(\S+) .* (pass|fail)$", re.MULTILINE)
@@ -36,23 +37,41 @@ class Point:
     from_ceiling: bool = False    # 200 mVpp failed, so the search bisected below 400 mVpp
 
 
-def folder_name(corner, fin_ghz):
-    return f"{corner}_fin_{fin_ghz}g"
+def point_name(corner, settings):
+    """A run as signoff names it: the corner, then each setting in name order, numbers as floats."""
+    words = [f"{name}={float(value) if isinstance(value, (int, float)) else value}" for name, value in sorted(settings.items())]
+    return " ".join([corner, *words])
 
 
-def signoff_line(output, corner, fin_ghz):
-    """What signoff printed for one run, or None."""
-    head = f"{BENCH} {corner} fin={fin_ghz}g: "
+def run_folder(corner, settings):
+    return re.sub(r"[^\w.+-]", "_", point_name(corner, settings))
+
+
+def _settings(fin_ghz, settings):
+    return {"fin": f"{fin_ghz}g", **(settings or {})}
+
+
+def folder_name(corner, fin_ghz, settings=None):
+    return run_folder(corner, _settings(fin_ghz, settings))
+
+
+def printed_line(output, bench, corner, settings):
+    """What signoff printed for one run of a bench, or None."""
+    head = f"{bench} {point_name(corner, settings)}: "
     lines = [line[len(head):] for line in output.splitlines() if line.startswith(head)]
     if len(lines) > 1:
-        raise MeasurementError(f"signoff printed {len(lines)} lines for {corner} at {fin_ghz} GHz")
+        raise MeasurementError(f"signoff printed {len(lines)} lines for {bench} at {point_name(corner, settings)}")
     return lines[0] if lines else None
 
 
-def read_point(folder, said, corner, fin_ghz):
+def signoff_line(output, corner, fin_ghz, settings=None):
+    return printed_line(output, BENCH, corner, _settings(fin_ghz, settings))
+
+
+def read_point(folder, said, corner, fin_ghz, settings=None):
     """One run's result from its command log, checked against what signoff printed for it."""
-    where = f"{corner} at {fin_ghz} GHz"
-    log = Path(folder) / folder_name(corner, fin_ghz) / "command.log"
+    where = f"{corner} at {fin_ghz} GHz" + "".join(f", {name} {value}" for name, value in (settings or {}).items())
+    log = Path(folder) / folder_name(corner, fin_ghz, settings) / "command.log"
     if said is None:
         raise MeasurementError(f"{where}: signoff printed nothing for this run")
     if not log.is_file():
@@ -153,27 +172,44 @@ def source_state():
     return f"commit {commit.stdout.strip()}" + (" with local changes" if changed else "")
 
 
-def run_name(output, state):
-    """Which netlists and which sources the sweep ran on, from signoff's closing line."""
+def run_name(output, state, target="make sweep"):
+    """Which netlists and which sources a run used, from signoff's closing line."""
     closing = [line for line in output.splitlines() if line.startswith(CLOSING)]
     if len(closing) != 1 or "; runs in" not in closing[0]:
         raise MeasurementError(f"signoff printed {len(closing)} closing lines naming the netlists, one expected")
     netlists = closing[0][len(CLOSING):].split("; runs in")[0].strip()
-    return f"make sweep, {netlists[:1].lower()}{netlists[1:]}, {state}"
+    return f"{target}, {netlists[:1].lower()}{netlists[1:]}, {state}"
 
 
-def simulate(signoff, folder, jobs, corners=CORNERS, frequencies=FREQUENCIES_GHZ):
+def run_signoff(command, folder):
+    """signoff's output, kept in folder with the source state. signoff empties folder first."""
     state = source_state()
-    command = [signoff, "sim", CONFIG, BENCH, "--samples", "0", "--corner", ",".join(corners),
-               "--at", "fin=" + ",".join(f"{fin}g" for fin in frequencies), "-j", str(jobs), "--out", str(folder)]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = done.stdout + done.stderr
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / LOG).write_text(output)
     (Path(folder) / STATE).write_text(state + "\n")
-    # signoff exits 1 for a search with no passing top too; collect tells that apart from a crash.
+    (Path(folder) / COMMAND).write_text(" ".join(command) + "\n")
+    # signoff exits 1 for a row that fails too; the readers tell that apart from a crash.
     return output
+
+
+def read_run(folder):
+    """signoff's output, the source state and the command of an earlier run_signoff."""
+    texts = []
+    for name in (LOG, STATE, COMMAND):
+        if not (Path(folder) / name).is_file():
+            raise MeasurementError(f"{Path(folder) / name}: no such file")
+        texts.append((Path(folder) / name).read_text())
+    output, state, command = texts
+    return output, state.strip(), command.strip()
+
+
+def simulate(signoff, folder, jobs, corners=CORNERS, frequencies=FREQUENCIES_GHZ):
+    command = [signoff, "sim", CONFIG, BENCH, "--samples", "0", "--corner", ",".join(corners),
+               "--at", "fin=" + ",".join(f"{fin}g" for fin in frequencies), "-j", str(jobs), "--out", str(folder)]
+    return run_signoff(command, folder)
 
 
 def main(argv=None):
@@ -191,12 +227,9 @@ def main(argv=None):
     try:
         if not arguments.collect:
             simulate(arguments.signoff, arguments.out, arguments.jobs)
-        for name in (LOG, STATE):
-            if not (arguments.out / name).is_file():
-                raise MeasurementError(f"{arguments.out / name}: no such file")
-        output = (arguments.out / LOG).read_text()
+        output, state, _ = read_run(arguments.out)
         points = collect(arguments.out, output)
-        run = run_name(output, (arguments.out / STATE).read_text().strip())
+        run = run_name(output, state)
         arguments.figures.mkdir(parents=True, exist_ok=True)
         (arguments.figures / TABLE).write_text(table(points, run))
         figure(points, run, arguments.figures / FIGURE)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from espmiller.measure import (MeasurementError, NoOutput, average, check_log, cycles_to_90pct, pin_swing_mvpp,
-                               ratio, rising_crossings, swing_mvpp)
+from espmiller.measure import (MeasurementError, NoOutput, average, check_log, cycles_to_90pct, duty_cycle_pct,
+                               feedthrough_dbc, pin_swing_mvpp, ratio, rising_crossings, swing_mvpp)
 from espmiller.search import passes
 
 FIN = 56e9
@@ -115,6 +115,98 @@ def test_average_is_time_weighted():
     assert average(time, values, 0.5, 2.0) == pytest.approx((0.25 * (1.0 + 2.0) + 2.0) / 1.5)
     with pytest.raises(MeasurementError):
         average(time, values, 1.0, 5.0)
+
+
+def jittered(stop=1.7e-9, shortest=0.05e-12, longest=0.25e-12, seed=7):
+    """Time points with uneven steps, as ngspice gives them."""
+    steps = np.random.default_rng(seed).uniform(shortest, longest, int(2 * stop / shortest))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def pulses(time, duty, edge=2e-12, amplitude=0.2):
+    """A pulse train at FOUT, positive for duty of each period at its zero crossings, with straight edges."""
+    period = 1 / FOUT
+    high = duty * period
+    corners = [0.0, edge / 2, high - edge / 2, high + edge / 2, period - edge / 2, period]
+    levels = [0.0, amplitude, amplitude, -amplitude, -amplitude, 0.0]
+    return np.interp(np.mod(time, period), corners, levels)
+
+
+@pytest.mark.parametrize("level, duty", [(0.0, 50.0), (0.1, 100 * (0.5 + np.arcsin(0.5) / np.pi)),
+                                         (-0.1, 100 * (0.5 - np.arcsin(0.5) / np.pi))])
+def test_duty_cycle_of_a_shifted_sine(level, duty):
+    time = jittered()
+    differential = 0.2 * np.sin(2 * np.pi * FOUT * time) + level
+    assert duty_cycle_pct(time, differential, FOUT) == pytest.approx(duty, abs=0.01)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.62])
+def test_duty_cycle_of_pulses(duty):
+    time = np.arange(0.0, 1.7e-9, STEP)
+    assert duty_cycle_pct(time, pulses(time, duty), FOUT) == pytest.approx(100 * duty, abs=0.01)
+    assert duty_cycle_pct(time, -pulses(time, duty), FOUT) == pytest.approx(100 * (1 - duty), abs=0.01)
+
+
+def test_duty_cycle_takes_only_the_last_cycles():
+    time = np.arange(0.0, 1.7e-9, STEP)
+    differential = np.where(time < 1.0e-9, pulses(time, 0.3), pulses(time, 0.5))
+    assert duty_cycle_pct(time, differential, FOUT, cycles=10) == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 2.0])
+def test_feedthrough_of_a_known_component(phase):
+    time = jittered()
+    differential = (0.2 * np.sin(2 * np.pi * FOUT * time) + 0.002 * np.cos(2 * np.pi * FIN * time + phase)
+                    + 0.05 * np.sin(6 * np.pi * FOUT * time) + 0.01)
+    assert feedthrough_dbc(time, differential, FIN) == pytest.approx(-40.0, abs=0.02)
+
+
+def test_feedthrough_of_pulses_is_their_second_harmonic():
+    # A pulse train's harmonic n has amplitude |sin(n pi duty)| / n against the first, for short edges.
+    time = np.arange(0.0, 1.7e-9, STEP / 10)
+    measured = feedthrough_dbc(time, pulses(time, 0.4, edge=0.01e-12), FIN)
+    assert measured == pytest.approx(20 * np.log10(abs(np.sin(2 * np.pi * 0.4)) / (2 * np.sin(np.pi * 0.4))), abs=0.05)
+
+
+def test_feedthrough_of_a_clean_sine_is_far_down():
+    time = jittered()
+    assert feedthrough_dbc(time, 0.2 * np.sin(2 * np.pi * FOUT * time), FIN) < -90
+
+
+def test_output_at_fin_alone_reads_far_up():
+    time = np.arange(0.0, 1.7e-9, STEP)
+    differential = 0.2 * np.sin(2 * np.pi * FIN * time) + 0.01 * np.sin(2 * np.pi * FOUT * time)
+    assert feedthrough_dbc(time, differential, FIN) == pytest.approx(20 * np.log10(20), abs=0.05)
+
+
+@pytest.mark.parametrize("function, frequency", [(duty_cycle_pct, FOUT), (feedthrough_dbc, FIN)])
+def test_quality_of_a_short_record_raises(function, frequency):
+    time, differential = divided(stop=0.3e-9)
+    with pytest.raises(MeasurementError, match="longer than the record"):
+        function(time, differential, frequency)
+
+
+@pytest.mark.parametrize("function, frequency", [(duty_cycle_pct, FOUT), (feedthrough_dbc, FIN)])
+def test_quality_of_a_flat_record_raises(function, frequency):
+    time = np.arange(0.0, 1.7e-9, STEP)
+    with pytest.raises(NoOutput):
+        function(time, 0.001 * np.sin(2 * np.pi * FOUT * time) + 0.3, frequency)
+    with pytest.raises(NoOutput):
+        function(time, np.zeros_like(time), frequency)
+
+
+def test_feedthrough_with_no_component_at_fout_raises():
+    time = np.arange(0.0, 1.7e-9, STEP)
+    with pytest.raises(NoOutput, match="fin / 2"):
+        feedthrough_dbc(time, 0.2 * np.sin(2 * np.pi * FIN * time), FIN)
+
+
+def test_feedthrough_on_coarse_steps_raises():
+    time = np.arange(0.0, 1.7e-9, 1e-12)
+    differential = 0.2 * np.sin(2 * np.pi * FOUT * time)
+    with pytest.raises(MeasurementError, match="too coarse"):
+        feedthrough_dbc(time, differential, FIN)
 
 
 def test_cycles_to_90pct_known_answer():

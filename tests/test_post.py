@@ -60,11 +60,26 @@ def test_divide_figures(folder, monkeypatch, capsys):
     write_wave(folder, divided_half(+1), divided_half(-1))
     code, figures, _ = run(folder, monkeypatch, capsys, "divide")
     assert code == 0
-    assert list(figures) == ["ratio", "swing_mvpp", "icc_ma", "vin_pin_mvpp"]
+    assert list(figures) == ["ratio", "swing_mvpp", "icc_ma", "vin_pin_mvpp", "duty_cycle_pct", "feedthrough_dbc"]
     assert figures["ratio"] == pytest.approx(2.0, rel=1e-3)
     assert figures["swing_mvpp"] == pytest.approx(400.0, rel=1e-2)
     assert figures["icc_ma"] == pytest.approx(19.7, rel=1e-3)
     assert figures["vin_pin_mvpp"] == pytest.approx(200.0, rel=1e-3)
+    # the 56 GHz ripple is common to both outputs
+    assert figures["duty_cycle_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["feedthrough_dbc"] < -100
+
+
+def test_divide_differential_feedthrough(folder, monkeypatch, capsys):
+    # 20 mVpp at fin against 400 mVpp at fin / 2, zero where the output crosses
+    def half(sign):
+        return lambda t: COMMON + sign * (0.1 * np.sin(2 * np.pi * FIN / 2 * t) + 0.005 * np.sin(2 * np.pi * FIN * t))
+
+    write_wave(folder, half(+1), half(-1))
+    code, figures, _ = run(folder, monkeypatch, capsys, "divide")
+    assert code == 0
+    assert figures["feedthrough_dbc"] == pytest.approx(-26.02, abs=0.02)
+    assert figures["duty_cycle_pct"] == pytest.approx(50.0, abs=0.01)
 
 
 def test_divide_swapped_outputs(folder, monkeypatch, capsys):
@@ -99,6 +114,7 @@ def test_divide_flat_output(folder, monkeypatch, capsys):
     code, figures, _ = run(folder, monkeypatch, capsys, "divide")
     assert code == 0
     assert np.isnan(figures["ratio"]) and np.isnan(figures["swing_mvpp"])
+    assert np.isnan(figures["duty_cycle_pct"]) and np.isnan(figures["feedthrough_dbc"])
     assert figures["icc_ma"] == pytest.approx(19.7, rel=1e-3)
     assert not passes(figures["ratio"], figures["swing_mvpp"])
 
@@ -208,6 +224,8 @@ def test_divide_on_a_table_written_by_ngspice(tmp_path, cases, monkeypatch, caps
     # 3.3 V over 165 ohm plus 1 V over 5 kohm
     assert figures["icc_ma"] == pytest.approx(20.2, rel=1e-4)
     assert figures["vin_pin_mvpp"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["duty_cycle_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["feedthrough_dbc"] < -60
 
 
 def test_log_only(folder, cases, monkeypatch, capsys):

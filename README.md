@@ -69,6 +69,8 @@ Other targets:
 | `make sim` | the divider at tt with 56 GHz in |
 | `make device` | the npn13G2 fT sweep |
 | `make sweep` | minimum input from 30 to 90 GHz at every corner, into `doc/figures/` |
+| `make temperature` | swing, minimum input and supply current at 56 GHz from -40 to 100 C and 3.135 to 3.465 V at tt, into `doc/figures/` |
+| `make duty` | ratio, swing, duty cycle and feed-through at 44, 56 and 60 GHz at every corner, into `doc/figures/` |
 | `make crossings` | the shortest benches at seven corner crossings, into `build/crossings/` |
 | `make offset-search CORNER=slow_hot OFFSET_MV=11` | the search with a forced input-pair offset |
 | `make layout-figure`, `make plots` | the figures of the report (matplotlib is needed for plots) |
@@ -81,6 +83,6 @@ Other targets:
 | `spice/` | the loop and the macro, in SPICE |
 | `layout/` | the KLayout script that draws the loop, and its figure script |
 | `benches/` | ngspice decks, the driver, the next-stage load |
-| `espmiller/` | measurements, the search, the stress script, the probe insertion, the sweep, crossings and offset scripts, plots |
+| `espmiller/` | measurements, the search, the stress script, the probe insertion, the sweep, temperature, output-quality, crossings and offset scripts, plots |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from espmiller.measure import MeasurementError
 from espmiller.sweep import CONFIG, CORNERS, printed_line, read_run, run_name, run_signoff
-from espmiller.temperature import NOT_DIVIDING, divides, read_figures
+from espmiller.temperature import ERROR, NOT_DIVIDING, Failed, attempt, divides, read_figures
 
 BENCH = "divide"
 FREQUENCIES_GHZ = (44, 56, 60)
@@ -34,12 +34,18 @@ def collect(folder):
     for corner in CORNERS:
         for fin in FREQUENCIES_GHZ:
             said = printed_line(output, BENCH, corner, settings(fin))
-            points[corner, fin] = read_figures(Path(folder) / "spec" / BENCH, said, corner, settings(fin), FIGURES)
+            points[corner, fin] = attempt(read_figures, Path(folder) / "spec" / BENCH, said, corner, settings(fin), FIGURES)
     return points, run_name(output, state, TARGET), run_command
+
+
+def errors(points):
+    return [figures.message for figures in points.values() if isinstance(figures, Failed)]
 
 
 def cells(figures):
     """ratio, swing, duty cycle and feed-through as printed."""
+    if isinstance(figures, Failed):
+        return [ERROR] * 4
     if not divides(figures):
         ratio = "no output" if math.isnan(figures["ratio"]) else f"{figures['ratio']:.4f}"
         return [ratio] + [NOT_DIVIDING] * 3
@@ -61,6 +67,9 @@ def table(points, run, run_command):
     lines += ["", "Duty cycle: the share of the window in which outp is above outn. Feed-through: the differential "
               "output's component at fin against its component at fin / 2, which includes the output's own second "
               "harmonic.", ""]
+    if errors(points):
+        lines += [f"{ERROR}: the run crashed or left no readable log, and {TARGET} failed:", ""]
+        lines += [f"- ``{message}``" for message in errors(points)] + [""]
     return "\n".join(lines)
 
 
@@ -88,7 +97,9 @@ def main(argv=None):
         return 1
 
     print(text)
-    return 0
+    for message in errors(points):
+        print(f"quality: {message}", file=sys.stderr)
+    return 1 if errors(points) else 0
 
 
 if __name__ == "__main__":

@@ -128,8 +128,45 @@ def test_temperature_run_with_a_crash_is_an_error(tmp_path, cases):
     crashed = sweep.folder_name("tt", 56, {"temp": -40.0, "vdd": 3.135})
     (tmp_path / "run" / "sensitivity" / "spec" / "sensitivity" / crashed / "command.log").write_text(
         "# step 1 vin=10 pins=9.1 ratio=nan swing=nan fail\nsensitivity: ngspice exited with code 1; see step2/run.log\n")
-    with pytest.raises(MeasurementError, match="temp -40.0, vdd 3.135: no result and no failing top"):
-        temperature.collect(tmp_path / "run")
+    points, run, commands = temperature.collect(tmp_path / "run")
+    assert isinstance(points[-40, 3.135][1], temperature.Failed)
+    assert temperature.errors(points) == [points[-40, 3.135][1].message]
+    assert "temp -40.0, vdd 3.135: no result and no failing top" in points[-40, 3.135][1].message
+    lines = temperature.table(points, run, commands).splitlines()
+    cold = [number for number, line in enumerate(lines) if line == "   * - -40"]
+    assert lines[cold[0] + 1] == "     - 898" and lines[cold[1] + 1] == "     - error"
+    assert "make temperature failed" in "\n".join(lines)
+
+    figures = tmp_path / "figures"
+    assert temperature.main([str(figures), "--collect", "--out", str(tmp_path / "run")]) == 1
+    assert "     - error" in (figures / temperature.TABLE).read_text()
+    assert (figures / temperature.FIGURE).is_file()
+
+
+def test_quality_run_with_a_crash_is_an_error(tmp_path, cases):
+    folder = tmp_path / "run"
+    output = ""
+    for corner in sweep.CORNERS:
+        for fin in quality.FREQUENCIES_GHZ:
+            if (corner, fin) != ("slow_hot", 60):
+                post_log(folder / "spec" / "divide", cases, corner, quality.settings(fin))
+                said = DIVIDED
+            else:
+                said = "ngspice: Error: Transient op failed, timestep too small; see build/duty/run.log"
+            output += f"divide {sweep.point_name(corner, quality.settings(fin))}: {said}\n"
+    (folder / sweep.LOG).write_text(output + CLOSING)
+    (folder / sweep.STATE).write_text("commit abc1234\n")
+    (folder / sweep.COMMAND).write_text(" ".join(quality.command("signoff", folder, 3)) + "\n")
+
+    figures = tmp_path / "figures"
+    assert quality.main([str(figures), "--collect", "--out", str(folder)]) == 1
+    text = (figures / quality.TABLE).read_text()
+    assert "make duty, schematic of bias, buffer, commit abc1234" in text
+    lines = text.splitlines()
+    rows = [number for number, line in enumerate(lines) if line == "   * - slow_hot"]
+    assert lines[rows[1] + 1:rows[1] + 6] == ["     - 56", "     - 2.0000", "     - 898", "     - 49.3", "     - -44.8"]
+    assert lines[rows[2] + 1:rows[2] + 6] == ["     - 60"] + ["     - error"] * 4
+    assert "signoff printed 'ngspice: Error: Transient op failed" in text
 
 
 def test_temperature_run_without_its_state_is_an_error(tmp_path, cases):

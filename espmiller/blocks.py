@@ -29,9 +29,10 @@ FIT_SPAN_V = 0.2
 # conversion amplitudes, open-circuit differential at the driver
 AMPLITUDES_MVPP = (40.0, 80.0, 160.0, 320.0)
 # differential current amplitudes into the quad's collectors, up to about the input pair's full current
-RETURN_AMPLITUDES_A = (0.05e-3, 0.3e-3, 0.7e-3, 1.2e-3, 2.0e-3)
-SETTLE_CYCLES = 20
-MEASURED_CYCLES = 10
+RETURN_AMPLITUDES_A = (0.3e-3, 0.7e-3, 1.2e-3, 2.0e-3)
+# cycles of the measured tone before and in the window; C_lo R_q settles in about four output cycles
+SETTLE_CYCLES = 10
+MEASURED_CYCLES = 6
 TURN_ON = 10e-12
 NOISE_STATES = ("balanced", "held_plus", "held_minus")
 

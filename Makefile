@@ -42,6 +42,7 @@ build/device/ft.txt: benches/device_ft.spice espmiller/device.py
 
 sim: cells layout
 	$(SIGNOFF) sim signoff/espmiller.toml divide --corner tt --at fin=56g
+	$(SIGNOFF) sim signoff/espmiller.toml startup --corner tt --at fin=56g
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,11 @@
 """Block benches of the model: DC transfer, conversion at fin, loop transimpedance and output noise."""
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from espmiller.measure import MeasurementError, check_log
+from espmiller.measure import MeasurementError, run_ngspice
 from espmiller.netlist import Netlist
 from espmiller.waveform import column, read_table
 
@@ -182,14 +181,7 @@ def simulate(folder, template, values, cells):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     (folder / DECK).write_text(fill(template, {**values, "cells": folder.resolve() / "cells.spice"}))
-    with open(folder / LOG, "w") as log:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = (folder / LOG).read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with code {done.returncode}; see {folder / LOG}")
-    check_log(text)
-    return text
+    return run_ngspice(folder, DECK, LOG)
 
 
 def fit_tanh(voltage, current, span=FIT_SPAN_V):

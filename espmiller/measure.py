@@ -2,6 +2,9 @@
 
 import math
 
+import subprocess
+from pathlib import Path
+
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
@@ -274,3 +277,16 @@ def check_log(text):
             rest = "\n".join(lines[number:]).lower()
             if "gmin stepping completed" not in rest:
                 raise MeasurementError(f"ngspice log line {number}: {line.strip()}, and no later gmin stepping completed")
+
+
+def run_ngspice(folder, deck, log):
+    """ngspice in batch on folder/deck, its output in folder/log; the log's text, checked."""
+    folder = Path(folder)
+    with open(folder / log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                              stderr=subprocess.STDOUT)
+    text = (folder / log).read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited with code {done.returncode}; see {folder / log}")
+    check_log(text)
+    return text

@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from espmiller.measure import MeasurementError
+from espmiller.post import TURN_ON
 from espmiller.waveform import read_table
 
 DIVIDE_RUN = Path("build/signoff/espmiller.sim.divide/spec/divide/tt_fin_56g_vin_pp_0.2")
+STARTUP_RUN = Path("build/signoff/espmiller.sim.startup/spec/startup/tt_fin_56g_vin_pp_0.2")
 DEVICE_TABLE = Path("build/device/ft.txt")
 
 
@@ -33,9 +35,24 @@ def divide_figure(axes):
     axes.plot(time[window], 1e3 * (table["v(outp)"] - table["v(outn)"])[window], label="output into load")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential (mV)")
-    axes.set_title("56 GHz, 200 mVpp, tt, schematic (make sim)", fontsize=9)
+    axes.set_title("56 GHz, 200 mVpp, tt, extracted loop (make sim, divide)", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, loc="upper right")
+
+
+def startup_figure(axes):
+    table = read_table(STARTUP_RUN / "wave.txt")
+    time = table["time"] * 1e9
+    output = 1e3 * (table["v(outp)"] - table["v(outn)"])
+    axes.plot(time, output, linewidth=0.6, label="output into load")
+    axes.axvline(TURN_ON * 1e9, color="0.4", linestyle=":", linewidth=1, label="input on")
+    axes.set_xlim(0, 0.4)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("differential (mV)")
+    axes.set_title("start-up from the 1 mV seed, 56 GHz, 200 mVpp, tt, extracted loop (make sim, startup)",
+                   fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
 
 
 def main(argv=None):
@@ -46,7 +63,8 @@ def main(argv=None):
     import matplotlib.pyplot as plt
 
     try:
-        for name, draw in (("device_ft.png", device_figure), ("divide_56g_tt.png", divide_figure)):
+        for name, draw in (("device_ft.png", device_figure), ("divide_56g_tt.png", divide_figure),
+                           ("startup_56g_tt.png", startup_figure)):
             figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
             draw(axes)
             figure.tight_layout()

@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from espmiller.measure import MeasurementError, check_log
+from espmiller.measure import MeasurementError, run_ngspice
 from espmiller.netlist import Netlist, instances, node_name, splice
 from espmiller.post import input_file
 
@@ -181,14 +180,7 @@ def main(argv=None):
             values[f"{{source_{probe.side}}}"] = f"v.{path}.{probe.source}"
         (folder / DECK).write_text(fill(template, values))
 
-        with open(folder / LOG_FILE, "w") as log:
-            done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        log_text = (folder / LOG_FILE).read_text(errors="replace")
-        if done.returncode != 0:
-            raise MeasurementError(f"ngspice exited with code {done.returncode}; see {folder / LOG_FILE}")
-        check_log(log_text)
-        result = figures(log_text)
+        result = figures(run_ngspice(folder, DECK, LOG_FILE))
     except (MeasurementError, OSError) as error:
         print(f"probes: {error}", file=sys.stderr)
         return 1

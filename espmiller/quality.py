@@ -1,12 +1,11 @@
 """Output duty cycle, feed-through, swing and ratio at 44, 56 and 60 GHz at each corner."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
 
 from espmiller.measure import MeasurementError
-from espmiller.sweep import CONFIG, CORNERS, printed_line, read_run, run_name, run_signoff
+from espmiller.sweep import CONFIG, CORNERS, generator_arguments, printed_line, read_run, run_name, run_signoff
 from espmiller.temperature import ERROR, NOT_DIVIDING, Failed, attempt, divides, read_figures
 
 BENCH = "divide"
@@ -74,15 +73,8 @@ def table(points, run, run_command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m espmiller.quality")
-    parser.add_argument("figures", type=Path, help="folder for the table")
-    parser.add_argument("--out", type=Path, default=Path("build/duty"))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--signoff", default="signoff")
-    parser.add_argument("--collect", action="store_true", help="read an earlier run in --out, simulate nothing")
-    try:
-        arguments = parser.parse_args(argv)
-    except SystemExit:
+    arguments = generator_arguments("python3 -m espmiller.quality", "folder for the table", "build/duty", argv)
+    if arguments is None:
         return 1
 
     try:

@@ -2,11 +2,10 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from espmiller.measure import MeasurementError, NoOutput, check_log, pin_swing_mvpp, ratio, swing_mvpp
+from espmiller.measure import MeasurementError, NoOutput, pin_swing_mvpp, ratio, run_ngspice, swing_mvpp
 from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_file, input_frequency, output,
                             signoff_folder, spice_number)
 from espmiller.search import SearchError, bisect, passes
@@ -57,12 +56,7 @@ class Steps:
         place.mkdir(parents=True, exist_ok=True)
         (place / DECK).write_text(fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches))
 
-        with open(place / LOG_FILE, "w") as log:
-            done = subprocess.run(["ngspice", "-b", DECK], cwd=place, stdin=subprocess.DEVNULL, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise MeasurementError(f"ngspice exited with code {done.returncode}; see {place / LOG_FILE}")
-        check_log((place / LOG_FILE).read_text(errors="replace"))
+        run_ngspice(place, DECK, LOG_FILE)
 
         table = read_table(place / WAVE_FILE)
         time, differential = output(table, str(place / WAVE_FILE))

@@ -69,23 +69,40 @@ def signoff_line(output, corner, fin_ghz, settings=None):
     return printed_line(output, BENCH, corner, _settings(fin_ghz, settings))
 
 
-def read_point(folder, said, corner, fin_ghz, settings=None):
-    """One run's result from its command log, checked against what signoff printed for it."""
-    where = f"{corner} at {fin_ghz} GHz" + "".join(f", {name} {value}" for name, value in (settings or {}).items())
+def command_log(folder, said, where, corner, fin_ghz, settings=None):
+    """A run's command log, which signoff must have printed a line for."""
     log = Path(folder) / folder_name(corner, fin_ghz, settings) / "command.log"
     if said is None:
         raise MeasurementError(f"{where}: signoff printed nothing for this run")
     if not log.is_file():
         raise MeasurementError(f"{where}: {log}: no such file")
-    text = log.read_text(errors="replace")
-    steps = [(float(vin), verdict == "pass") for _, vin, verdict in STEP.findall(text)]
-    results = RESULT.findall(text)
+    return log, log.read_text(errors="replace")
 
-    if results:
-        value = float(results[-1])
-        printed = SAID.search(said)
-        if not printed or abs(float(printed[1]) - value) > 1e-3 * abs(value):
-            raise MeasurementError(f"{where}: the log says min_input_mvpp = {value:g}, signoff printed {said!r}")
+
+def logged_result(text, said, where):
+    """The last min_input_mvpp of a log, checked against what signoff printed; None where there is none."""
+    results = RESULT.findall(text)
+    if not results:
+        return None
+    value = float(results[-1])
+    printed = SAID.search(said)
+    if not printed or abs(float(printed[1]) - value) > 1e-3 * abs(value):
+        raise MeasurementError(f"{where}: the log says min_input_mvpp = {value:g}, signoff printed {said!r}")
+    return value
+
+
+def no_result(log, text, where):
+    last = text.strip().splitlines()[-1] if text.strip() else "an empty log"
+    return MeasurementError(f"{where}: no result and no failing top in {log}: {last}")
+
+
+def read_point(folder, said, corner, fin_ghz, settings=None):
+    """One run's result from its command log, checked against what signoff printed for it."""
+    where = f"{corner} at {fin_ghz} GHz" + "".join(f", {name} {value}" for name, value in (settings or {}).items())
+    log, text = command_log(folder, said, where, corner, fin_ghz, settings)
+    steps = [(float(vin), verdict == "pass") for _, vin, verdict in STEP.findall(text)]
+    value = logged_result(text, said, where)
+    if value is not None:
         ceiling = any(vin == TOP_MVPP and not passed for vin, passed in steps)
         return Point(corner, fin_ghz, value, ceiling)
 
@@ -93,8 +110,7 @@ def read_point(folder, said, corner, fin_ghz, settings=None):
     if "exited with" in said and NO_TOP in text and [passed for _, passed in steps] == [False] * 3 and [vin for vin, _ in steps[1:]] == [
             TOP_MVPP, CEILING_MVPP]:
         return Point(corner, fin_ghz, None)
-    last = text.strip().splitlines()[-1] if text.strip() else "an empty log"
-    raise MeasurementError(f"{where}: no result and no failing top in {log}: {last}")
+    raise no_result(log, text, where)
 
 
 def collect(folder, output, corners=CORNERS, frequencies=FREQUENCIES_GHZ):
@@ -106,23 +122,13 @@ def collect(folder, output, corners=CORNERS, frequencies=FREQUENCIES_GHZ):
 def read_model_point(folder, said, corner, fin_ghz):
     """The model's minimum input for one run, or none where the model does not divide at its top."""
     where = f"model at {corner}, {fin_ghz} GHz"
-    log = Path(folder) / folder_name(corner, fin_ghz) / "command.log"
-    if said is None:
-        raise MeasurementError(f"{where}: signoff printed nothing for this run")
-    if not log.is_file():
-        raise MeasurementError(f"{where}: {log}: no such file")
-    text = log.read_text(errors="replace")
-    results = RESULT.findall(text)
-    if results:
-        value = float(results[-1])
-        printed = SAID.search(said)
-        if not printed or abs(float(printed[1]) - value) > 1e-3 * abs(value):
-            raise MeasurementError(f"{where}: the log says min_input_mvpp = {value:g}, signoff printed {said!r}")
+    log, text = command_log(folder, said, where, corner, fin_ghz)
+    value = logged_result(text, said, where)
+    if value is not None:
         return Point(corner, fin_ghz, value)
     if "exited with" in said and NO_TOP in text:
         return Point(corner, fin_ghz, None)
-    last = text.strip().splitlines()[-1] if text.strip() else "an empty log"
-    raise MeasurementError(f"{where}: no result and no failing top in {log}: {last}")
+    raise no_result(log, text, where)
 
 
 def collect_model(folder, output, corners=CORNERS, frequencies=FREQUENCIES_GHZ):
@@ -263,16 +269,23 @@ def simulate(signoff, folder, jobs, corners=CORNERS, frequencies=FREQUENCIES_GHZ
     return run_signoff(command, folder)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m espmiller.sweep")
-    parser.add_argument("figures", type=Path, help="folder for the table and the figure")
-    parser.add_argument("--out", type=Path, default=Path("build/sweep"))
+def generator_arguments(program, figures_help, out, argv):
+    """The arguments that every generator of a table takes, or None where they do not parse."""
+    parser = argparse.ArgumentParser(prog=program)
+    parser.add_argument("figures", type=Path, help=figures_help)
+    parser.add_argument("--out", type=Path, default=Path(out))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--collect", action="store_true", help="read an earlier run in --out, simulate nothing")
     try:
-        arguments = parser.parse_args(argv)
+        return parser.parse_args(argv)
     except SystemExit:
+        return None
+
+
+def main(argv=None):
+    arguments = generator_arguments("python3 -m espmiller.sweep", "folder for the table and the figure", "build/sweep", argv)
+    if arguments is None:
         return 1
 
     try:

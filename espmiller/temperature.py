@@ -1,6 +1,5 @@
 """Swing, minimum input and supply current against temperature and supply at tt, 56 GHz."""
 
-import argparse
 import math
 import re
 import sys
@@ -10,8 +9,8 @@ from pathlib import Path
 
 from espmiller.measure import MeasurementError
 from espmiller.search import RATIO_HIGH, RATIO_LOW
-from espmiller.sweep import (CEILING_MVPP, CONFIG, TOP_MVPP, cell, point_name, printed_line, read_point, read_run, run_folder,
-                             run_name, run_signoff)
+from espmiller.sweep import (CEILING_MVPP, CONFIG, TOP_MVPP, cell, generator_arguments, point_name, printed_line, read_point,
+                             read_run, run_folder, run_name, run_signoff)
 
 CORNER = "tt"
 TEMPERATURES = (-40, 0, 27, 60, 100)
@@ -204,15 +203,8 @@ def figure(points, run, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m espmiller.temperature")
-    parser.add_argument("figures", type=Path, help="folder for the table and the figure")
-    parser.add_argument("--out", type=Path, default=Path("build/temperature"))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--signoff", default="signoff")
-    parser.add_argument("--collect", action="store_true", help="read an earlier run in --out, simulate nothing")
-    try:
-        arguments = parser.parse_args(argv)
-    except SystemExit:
+    arguments = generator_arguments("python3 -m espmiller.temperature", "folder for the table and the figure", "build/temperature", argv)
+    if arguments is None:
         return 1
 
     try:

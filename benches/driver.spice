@@ -27,4 +27,9 @@ xq4 outn gaten tailtwo vee npn13G2 Nx=2
 
 itailone tailone vee {ione}
 itailtwo tailtwo vee {itwo}
+* At 100 C an ideal current into a tail whose devices are still off in an early Newton step
+* left the operating point singular at some amplitudes. 1 Mohm keeps the tails defined; both
+* take the same 1.7 uA, so the difference that sets vin_pp is untouched.
+rtailone tailone vee 1meg
+rtailtwo tailtwo vee 1meg
 .ends driver

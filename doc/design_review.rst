@@ -50,8 +50,10 @@ the plan left out, so its figures are its own model's and not this circuit's.
    * - R5
      - Model and search judge different thresholds.
      - serious
-     - Not built yet. The model must solve for the same 150 mVpp output as the search.
-     - pending (model)
+     - The model solves its balance for the search's own criterion (divided, 150 mVpp at the
+       output) from the same 1 mV start; the small-signal threshold is printed and not judged.
+     - pytest case of an ideal tanh quad with a one-pole loop (hand answer within 2 %, a factor of
+       2 in either parameter caught); the goal ``model_error_pct`` at tt
    * - R6
      - Nothing starts a symmetric loop.
      - serious
@@ -70,7 +72,7 @@ the plan left out, so its figures are its own model's and not this circuit's.
      - serious
      - The search is two ends plus six halvings, eight runs of 1.7 ns. The fault aims at the
        typical divide row.
-     - ``signoff run`` took 14.3 minutes on 2 cores (design report).
+     - ``.ci/run`` on 2 cores, recorded in the design report.
    * - R9
      - An input-pair offset raises the threshold beyond the margin left.
      - serious
@@ -82,12 +84,16 @@ the plan left out, so its figures are its own model's and not this circuit's.
      - minor
      - A 3 fF cap_cmim across each R_F rolls the TIA off. Without it the divider locked
        wrongly at 44 GHz (ratio 1.25).
-     - ``divides`` at 44 GHz; the model's locking range is pending.
+     - ``divides`` at 44 GHz; the model carries the sum term as the third harmonic of its
+       balance, and ``make sweep`` draws its V-curves beside the transistors'.
    * - R11
      - Jitter from the balanced point alone reads low.
      - minor
-     - Not built yet.
-     - pending (model)
+     - ``.noise`` with the quad balanced and held switched each way, weighted over the LO
+       cycle by the quad's state, integrated from 10 kHz to 100 GHz, over the model's output
+       slope; printed as an estimate.
+     - the ``model`` bench prints both noise figures beside the jitter; pytest case of the
+       integrator on a flat spectrum
    * - R12
      - The current budget left out the TIA reference.
      - minor
@@ -102,9 +108,10 @@ the plan left out, so its figures are its own model's and not this circuit's.
      - Once the loop is drawn, ``tia_loop`` and the load still use schematic cells, so they
        would lose their wiring capacitance.
      - serious
-     - Not built yet. The schematic instances used by ``tia_loop``, the load and the model
-       benches keep wire loads, updated from the extraction, when the loop is drawn.
-     - pending (layout of the loop)
+     - ``tia_loop`` puts its probes into the extracted loop itself. The next-stage load's mixer
+       and the model's copies of mixer, TIA and shifter keep wire loads, taken from the final
+       extraction.
+     - the load in every transient bench; the ``model`` bench
    * - S2
      - A driver whose tail alone sets vin_pp couples its input sine to the pins through
        base-collector capacitance, so the pins can see more than vin_pp.

@@ -305,20 +305,23 @@ def figures(blocks):
     onset = onset_mvpp(model, fin)
     values["onset_mvpp"] = math.nan if onset is None else onset
 
+    # A model that does not divide at the swing rows' input fails them by nan, as the transistors' do.
     state = balance(model, fin, VIN_SWING_MVPP / 1e3)
     if state is None or not state.divides:
-        raise MeasurementError(f"the model does not divide {fin / 1e9:g} GHz at {VIN_SWING_MVPP:g} mVpp")
-    values["swing_mvpp"] = state.swing_mvpp
-    values["theta_deg"] = math.degrees(state.theta)
-
-    balanced = integrated(*blocks.noise["balanced"])
-    switched = 0.5 * (integrated(*blocks.noise["held_plus"]) + integrated(*blocks.noise["held_minus"]))
-    estimate = jitter(state, balanced, switched)
-    values["jitter_fs"] = estimate.seconds * 1e15
-    values["noise_balanced_mv"] = estimate.balanced_v * 1e3
-    values["noise_switched_mv"] = estimate.switched_v * 1e3
-    values["balanced_weight"] = estimate.balanced_weight
-    values["slope_mv_per_ps"] = estimate.slope * 1e-9
+        print(f"# no division at {VIN_SWING_MVPP:g} mVpp, so no swing and no jitter")
+        values.update(dict.fromkeys(("swing_mvpp", "theta_deg", "jitter_fs", "noise_balanced_mv", "noise_switched_mv",
+                                     "balanced_weight", "slope_mv_per_ps"), math.nan))
+    else:
+        values["swing_mvpp"] = state.swing_mvpp
+        values["theta_deg"] = math.degrees(state.theta)
+        balanced = integrated(*blocks.noise["balanced"])
+        switched = 0.5 * (integrated(*blocks.noise["held_plus"]) + integrated(*blocks.noise["held_minus"]))
+        estimate = jitter(state, balanced, switched)
+        values["jitter_fs"] = estimate.seconds * 1e15
+        values["noise_balanced_mv"] = estimate.balanced_v * 1e3
+        values["noise_switched_mv"] = estimate.switched_v * 1e3
+        values["balanced_weight"] = estimate.balanced_weight
+        values["slope_mv_per_ps"] = estimate.slope * 1e-9
 
     values["quad_current_ma"] = blocks.quad.current * 1e3
     values["quad_thermal_voltage_mv"] = blocks.quad.thermal_voltage * 1e3
@@ -346,6 +349,9 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: python3 -m espmiller.model BENCHES", file=sys.stderr)
         return 1
+    print("# every figure below is the model's: a describing-function balance on block benches of the schematic"
+          " cells with wire loads from the extraction")
+    print(f"# jitter_fs is an estimate from .noise ({NOISE_BAND}), since ngspice has no periodic noise analysis")
     try:
         blocks = measure(signoff_folder(), argv[0], input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST"),
                          input_frequency())
@@ -353,9 +359,6 @@ def main(argv=None):
     except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print("# every figure below is the model's: a describing-function balance on block benches of the schematic"
-          " cells with wire loads from the extraction")
-    print(f"# jitter_fs is an estimate from .noise ({NOISE_BAND}), since ngspice has no periodic noise analysis")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

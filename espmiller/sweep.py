@@ -302,7 +302,7 @@ def main(argv=None):
         text = table(points, run, model_points=model_points, model_run=model_run)
         arguments.figures.mkdir(parents=True, exist_ok=True)
         (arguments.figures / TABLE).write_text(text)
-        figure(points, f"transistors (solid): {run}; model (dashed)", arguments.figures / FIGURE,
+        figure(points, f"transistors (solid): {run}; model (dashed): {model_run}", arguments.figures / FIGURE,
                model_points=model_points)
     except (MeasurementError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)

@@ -20,6 +20,7 @@ let buffer_output = v(outp)
 let vcm_in = v(xdut.vcm_in)
 let vcm_lo = v(xdut.vcm_lo)
 let vbn = v(xdut.vbn)
+let iref_port = v(iref)
 let mixer_tail_ma = 1e3 * @q.xdut.xloop.xmixer_xqt.qnpn13g2[ic]
 let tia_tail_ma = 1e3 * @q.xdut.xloop.xtia_xqt.qnpn13g2[ic]
 let first_follower_ma = 1e3 * @q.xdut.xloop.xshifter_xq1p.qnpn13g2[ic]
@@ -29,7 +30,7 @@ let tia_reference_ma = 1e3 * @q.xdut.xloop.xtia_xqr.qnpn13g2[ic]
 let quad_vbe = v(xdut.xloop.xmixer_qp) - v(xdut.xloop.xmixer_ea)
 let supply_ma = -1e3 * (i(vcc) + i(viref))
 print input_pair_emitter quad_emitter quad_base tia_base tia_emitter tia_tail_collector tia_output
-print first_follower_output second_follower_output buffer_output vcm_in vcm_lo vbn quad_vbe
+print first_follower_output second_follower_output buffer_output vcm_in vcm_lo vbn quad_vbe iref_port
 print mixer_tail_ma tia_tail_ma first_follower_ma second_follower_ma buffer_ma tia_reference_ma supply_ma
 .endc
 .end

@@ -22,27 +22,32 @@ schematic.
 
 ## Results
 
-From `signoff run signoff/espmiller.toml`, with the loop extracted from its layout and the bias
-and buffer schematic. The model is not built yet.
+The datasheet is `doc/datasheet.rst`. Its figures, from `signoff run signoff/espmiller.toml
+--release` with the loop extracted from its layout and the bias and buffer schematic
+("model": `espmiller/model.py` on its block benches):
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
-| ratio at 44, 52, 56, 60 GHz, 200 mVpp | 1.99 to 2.01 | 2.000 | 2.000 at every corner |
-| ratio at 40 and 66 GHz (own stretch rows) | 1.99 to 2.01 | 2.000 | 2.000 at every corner |
+| ratio at 44, 52, 56, 60 GHz, 200 mVpp | 1.99 to 2.01 | 2.000 | 1.9999 |
+| ratio at 40 and 66 GHz (own stretch rows) | 1.99 to 2.01 | 2.000 | 1.9999 |
 | ratio at 75 GHz (stretch) | 1.99 to 2.01 | 2.000 | tt only |
-| minimum input at 56 GHz | 150 mVpp | 55 mVpp | 123 mVpp (slow_hot) |
-| minimum input, 5 mismatch samples | 150 mVpp | 170 mVpp | 259 mVpp (slow_hot), open |
+| minimum input at 56 GHz | 150 mVpp | 54.5 mVpp | 122.8 mVpp (slow_hot) |
+| minimum input, 5 mismatch samples | 150 mVpp | 51.6 to 170.3 mVpp | 259.4 mVpp (slow_hot), open |
+| minimum input at 56 GHz, model | within 20 % at tt | 50.9 mVpp (6.7 % low) | 121.8 mVpp (slow_hot) |
 | output swing into the next stage, 44 to 60 GHz | 300 mVpp | 776 mVpp | 392 mVpp (slow_hot, 60 GHz) |
+| output swing at 56 GHz, model (own row) | 300 mVpp | 910 mVpp | 443 mVpp (slow_hot) |
 | output cycles to 90% of swing | 40 | 2.1 | 3.9 (slow_hot) |
 | VCE max at 3.465 V | 1.6 V | 1.44 V | 1.47 V (slow_cold) |
 | VBC max at slow_cold, 3.135 V (own row) | 0.3 V | | 0.29 V |
 | supply current, 3.3 V, 27 C | 24 mA | 19.9 mA | tt only |
 | TIA phase margin | 45 deg | 98 deg | 97 deg (fast_hot) |
+| jitter, model estimate from `.noise` (stretch) | 50 fs | 41 fs | 83 fs (slow_hot), missed |
 
-The drawn loop alone (`signoff run signoff/loop.toml`) passes DRC, LVS, extraction and its
-row, and its layout fault is caught. What is still open, with its figures, is in
-`signoff/pending`: the mismatch row, two crossings, lock above 225 mVpp at slow_hot, the model
-and the datasheet.
+The release check's last line is SIGNOFF FAIL: the mismatch row is open. The drawn loop alone
+(`signoff run signoff/loop.toml`) passes DRC, LVS, extraction and its row, and its layout fault
+is caught; both circuit faults are caught, one of them by the model's swing row. What is still
+open, with its figures, is in `signoff/pending`: the mismatch row, two crossings, lock above
+225 mVpp at slow_hot, the seed under mismatch and the model's missing stability check.
 
 The design report is `doc/design.rst`, the reviews of the plan and of the first landing
 `doc/design_review.rst`, and the failures met on the way `doc/design_notes.rst`.
@@ -68,12 +73,12 @@ Other targets:
 | `make cells`, `make layout` | netlists the leaf cells; draws the loop into `build/layout/loop.gds` |
 | `make sim` | the divider at tt with 56 GHz in |
 | `make device` | the npn13G2 fT sweep |
-| `make sweep` | minimum input from 30 to 90 GHz at every corner, into `doc/figures/` |
+| `make sweep` | minimum input from 30 to 90 GHz at every corner, transistors and model, into `doc/figures/` |
 | `make temperature` | swing, minimum input and supply current at 56 GHz from -40 to 100 C and 3.135 to 3.465 V at tt, into `doc/figures/` |
 | `make duty` | ratio, swing, duty cycle and feed-through at 44, 56 and 60 GHz at every corner, into `doc/figures/` |
 | `make crossings` | the shortest benches at seven corner crossings, into `build/crossings/` |
 | `make offset-search CORNER=slow_hot OFFSET_MV=11` | the search with a forced input-pair offset |
-| `make layout-figure`, `make plots` | the figures of the report (matplotlib is needed for plots) |
+| `make layout-figure`, `make plots` | the figures of the report and the datasheet (matplotlib is needed for plots) |
 
 ## Layout of the sources
 
@@ -83,6 +88,6 @@ Other targets:
 | `spice/` | the loop and the macro, in SPICE |
 | `layout/` | the KLayout script that draws the loop, and its figure script |
 | `benches/` | ngspice decks, the driver, the next-stage load |
-| `espmiller/` | measurements, the search, the stress script, the probe insertion, the sweep, temperature, output-quality, crossings and offset scripts, plots |
+| `espmiller/` | measurements, the search, the stress script, the probe insertion, the model and its block benches, the sweep, temperature, output-quality, crossings and offset scripts, plots |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

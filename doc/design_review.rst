@@ -52,7 +52,7 @@ the plan left out, so its figures are its own model's and not this circuit's.
      - serious
      - The model solves its balance for the search's own criterion (divided, 150 mVpp at the
        output) from the same 1 mV start; the small-signal threshold is printed and not judged.
-     - pytest case of an ideal tanh quad with a one-pole loop (hand answer within 2 %, a factor of
+     - pytest case of an ideal tanh quad with a one-pole loop (closed-form answer within 2 %, a factor of
        2 in either parameter caught); the goal ``model_error_pct`` at tt
    * - R6
      - Nothing starts a symmetric loop.

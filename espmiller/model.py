@@ -12,8 +12,8 @@ and the loop returns each odd harmonic k of the output to the quad's bases and t
 
 where Z_q and Z_out are small-signal, except that the fundamental's are taken at its own amplitude |I_o,1|
 (a describing function of the TIA and the followers).
-The balance holds v_q's fundamental real, which sets the input's phase: theta = -arg Z_q(f_out) when the
-harmonics are small. The sum term f_in + f_out is the k = 3 term of the same balance."""
+With v_q's fundamental as the time origin this sets the input's phase: theta = arg G_q(f_out) - arg Z_q(f_out)
+when the harmonics are small. The sum term f_in + f_out is the k = 3 term of the same balance."""
 
 import math
 from dataclasses import dataclass

@@ -38,12 +38,12 @@ def ideal(resistance=RESISTANCE, thermal_voltage=THERMAL_VOLTAGE, conversion=LIN
 S1, S3 = 0.99614, -0.11524
 
 
-def hand_theta(argument_deg=-45.0):
-    """Input phase against v_q's fundamental in the hand case below, in degrees."""
+def closed_form_theta(argument_deg=-45.0):
+    """Input phase against v_q's fundamental in the closed-form case below, in degrees."""
     return math.degrees(math.atan((S1 + S3) / (S1 - S3) * math.tan(math.radians(-argument_deg))))
 
 
-def hand_min_input_mvpp(resistance=RESISTANCE):
+def closed_form_min_input_mvpp(resistance=RESISTANCE):
     """The ideal tanh quad with a one-pole loop, fundamental only, output at the quad's bases.
 
     150 mVpp out is a = 75 mV at the quad, x = a / (2 V_T) = 1.4506, where tanh(x cos p) has the
@@ -53,19 +53,19 @@ def hand_min_input_mvpp(resistance=RESISTANCE):
     arg Z = -45 degrees at the pole, gives tan theta = (S1 + S3) / (S1 - S3), theta = 38.4 degrees, and
     |S1 e^(j theta) + S3 e^(-j theta)| = 0.9764. Then a = |Z| (I_d1 / 2) 0.9764 with |Z| = R / sqrt(2),
     and the linear pair gives vin_pp = 100 ohm x I_d1."""
-    theta = math.radians(hand_theta())
+    theta = math.radians(closed_form_theta())
     magnitude = math.hypot((S1 + S3) * math.cos(theta), (S1 - S3) * math.sin(theta))
     current = 2 * 0.075 / (resistance / math.sqrt(2) * magnitude)
     return 100 * current * 1e3
 
 
-def test_hand_case_minimum_input():
-    expected = hand_min_input_mvpp()
+def test_closed_form_minimum_input():
+    expected = closed_form_min_input_mvpp()
     assert expected == pytest.approx(43.45, abs=0.05)
     assert model.min_input_mvpp(ideal(), FIN, harmonics=(1,)) == pytest.approx(expected, rel=0.02)
 
 
-def test_hand_case_onset():
+def test_closed_form_onset():
     # |Z| I_d1 / (4 V_T) = 1
     expected = 100 * 4 * THERMAL_VOLTAGE / (RESISTANCE / math.sqrt(2)) * 1e3
     assert model.onset_mvpp(ideal(), FIN) == pytest.approx(expected, rel=0.01)
@@ -77,23 +77,23 @@ def test_hand_case_onset():
     ideal(thermal_voltage=THERMAL_VOLTAGE * 2),
     ideal(thermal_voltage=THERMAL_VOLTAGE / 2),
 ], ids=["half resistance", "double resistance", "double thermal voltage", "half thermal voltage"])
-def test_hand_case_catches_a_factor_of_two(divider):
+def test_closed_form_catches_a_factor_of_two(divider):
     found = model.min_input_mvpp(divider, FIN, harmonics=(1,))
-    assert found is None or abs(found / hand_min_input_mvpp() - 1) > 0.02
+    assert found is None or abs(found / closed_form_min_input_mvpp() - 1) > 0.02
 
 
 def test_phase_condition():
-    # at the hand case's point; a swapped sign would put the input at -38.4 degrees
-    state = model.balance(ideal(), FIN, hand_min_input_mvpp() / 1e3, harmonics=(1,))
+    # at the closed-form case's point; a swapped sign would put the input at -38.4 degrees
+    state = model.balance(ideal(), FIN, closed_form_min_input_mvpp() / 1e3, harmonics=(1,))
     assert state is not None
     assert abs(state.quad[1]) == pytest.approx(0.075, rel=0.005)
-    assert math.degrees(state.theta) == pytest.approx(hand_theta(), abs=0.3)
+    assert math.degrees(state.theta) == pytest.approx(closed_form_theta(), abs=0.3)
     assert abs(state.quad[1].imag) < 1e-9 and state.quad[1].real > 0
 
 
 def test_phase_condition_with_the_quad_lagging():
     # A quad that lags by g = 20 degrees: with theta' = theta - 2 g the fundamental is
-    # (I_d1 / 2) e^(j g) (S1 e^(j theta') + S3 e^(-j theta')), so theta' is the hand case's angle for
+    # (I_d1 / 2) e^(j g) (S1 e^(j theta') + S3 e^(-j theta')), so theta' is the closed-form case's angle for
     # arg Z + g = -65 degrees.
     frequency = np.geomspace(1e9, 400e9, 10)
     lagging = model.Response(frequency, np.full(frequency.size, np.exp(-1j * np.radians(20.0))))

@@ -1,6 +1,7 @@
 * divide: ratio, output swing and supply current
 
 .include fixture.spice
+.include seed.spice
 
 .tran 0.25p 1.7n
 

@@ -16,7 +16,3 @@ iref irefsupply iref 200u
 xdriver inp inn vdriver 0 driver vin_pp={vin_pp} fin={fin}
 xdut inp inn outp outn iref vcc 0 espmiller
 xload outp outn vccload 0 load
-
-* A symmetric loop has nothing to grow from, and transient devices are silent. The TIA outputs
-* are held 1 mV apart at the operating point; C_lo carries the step to the quad when released.
-.ic v(xdut.xloop.tiap)={vdd-0.35+0.5m} v(xdut.xloop.tian)={vdd-0.35-0.5m}

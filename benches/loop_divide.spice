@@ -3,6 +3,7 @@
 .include ../build/cells/bias.spice
 .include ../build/cells/buffer.spice
 .include fixture.spice
+.include seed.spice
 
 .tran 0.25p 1.7n
 

@@ -3,6 +3,7 @@
 .include "{header}"
 .include "{netlist}"
 .include "{benches}/fixture.spice"
+.include "{benches}/seed.spice"
 .param fin={fin} vin_pp={vin_pp}
 
 * circuit temperature for the thermal voltage

@@ -1,6 +1,7 @@
 * startup: output cycles from input turn-on to 90% of final swing
 
 .include fixture.spice
+.include seed.spice
 
 .tran 0.25p 3n
 

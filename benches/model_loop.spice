@@ -17,7 +17,7 @@ iinjectn mixn 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
-ac dec 40 1g 300g
+ac dec 40 10meg 300g
 let quad = v(xmixer.qp) - v(xmixer.qn)
 let output = v(outp) - v(outn)
 let middle = v(midp) - v(midn)

@@ -47,7 +47,7 @@ dc vquad -{span} {span} {step}
 let output_current = i(v.xmixer.vsensep) - i(v.xmixer.vsensen)
 wrdata quad.txt output_current
 alter vquad dc = 0
-ac dec 20 1g 300g
+ac dec 20 10meg 300g
 let output_current = i(v.xmixer.vsensep) - i(v.xmixer.vsensen)
 let real_part = real(output_current)
 let imaginary_part = imag(output_current)

@@ -13,7 +13,15 @@ and the loop returns each odd harmonic k of the output to the quad's bases and t
 where Z_q and Z_out are small-signal, except that the fundamental's are taken at its own amplitude |I_o,1|
 (a describing function of the TIA and the followers).
 With v_q's fundamental as the time origin this sets the input's phase: theta = arg G_q(f_out) - arg Z_q(f_out)
-when the harmonics are small. The sum term f_in + f_out is the k = 3 term of the same balance."""
+when the harmonics are small. The sum term f_in + f_out is the k = 3 term of the same balance.
+
+A balance can exist that the loop never reaches from its seed. The same loop is therefore also run in time,
+
+    v_e(t) = h(t) * i_o(t),   H(s) = Z_q(s) G_q(s) = sum_i r_i / (s - p_i) + d,
+
+with H fitted to poles and residues (vector fitting) over its table, started from a 1 mV kick, and a balance
+counts only where that run comes to it. The fundamental there sees Z_q at its amplitude through a correction
+updated once a period, so the run decides whether the balance is reached, and the balance gives the figures."""
 
 import math
 from dataclasses import dataclass
@@ -21,6 +29,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from espmiller.measure import MeasurementError
+from espmiller.post import RATIO_CYCLES
 from espmiller.search import MIN_SWING_MVPP
 
 HARMONICS = (1, 3, 5, 7)
@@ -32,8 +41,19 @@ DECAYED = 1e-6         # V of v_q's fundamental: the loop has died out
 # v_q's fundamental at the start, as the transistor runs start from a 1 mV seed: a state that the loop cannot
 # grow into from there does not count
 START_V = 1e-3
-LOW_MVPP, HIGH_MVPP = 5.0, 400.0
+LOW_MVPP = 5.0
+TOPS_MVPP = (200.0, 400.0)   # as the transistor search: 200 mVpp, or 400 where 200 fails
 RESOLUTION_MVPP = 0.1
+
+# the loop run in time
+FIT_PAIRS = range(2, 13)     # complex pole pairs tried, fewest first
+FIT_ITERATIONS = 20
+FIT_ERROR = 0.01             # largest misfit over the response's peak
+STEPS = 256                  # per output period
+RUN_CYCLES = 150             # output periods from the kick
+# The run leaves out the phase of Z_q at amplitude and holds the current over each step; where it locks it
+# comes within 4 % of the balance.
+REACH = 0.1
 
 
 def tanh_fundamental(x):
@@ -114,6 +134,111 @@ class Return:
 
 
 @dataclass
+class Rational:
+    """H(s) = sum_i residues_i / (s - poles_i) + direct, poles in conjugate pairs, s in rad/s."""
+    poles: np.ndarray
+    residues: np.ndarray
+    direct: float
+    error: float       # largest misfit over the peak of the fitted table
+
+    def __call__(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, float)
+        return (self.residues / (s[..., None] - self.poles)).sum(-1) + self.direct
+
+
+def _pole_blocks(poles):
+    """Each real pole, and each pair as its upper member, with the count of its real unknowns."""
+    blocks, index = [], 0
+    while index < len(poles):
+        pole = poles[index]
+        blocks.append((pole, 1 if pole.imag == 0 else 2))
+        index += 1 if pole.imag == 0 else 2
+    return blocks
+
+
+def _basis(s, poles):
+    """Partial fractions with real coefficients: 1/(s-a) for a real pole, and for a pair
+    1/(s-a) + 1/(s-a*) and j/(s-a) - j/(s-a*)."""
+    columns = []
+    for pole, size in _pole_blocks(poles):
+        if size == 1:
+            columns.append(1 / (s - pole))
+        else:
+            columns += [1 / (s - pole) + 1 / (s - pole.conjugate()), 1j / (s - pole) - 1j / (s - pole.conjugate())]
+    return np.array(columns).T
+
+
+def _paired(roots):
+    """Stable roots, each pair as (a, a*) with a's imaginary part positive."""
+    roots = np.where(roots.real > 0, -roots.conjugate(), roots)
+    paired = []
+    for root in np.sort_complex(roots):
+        if abs(root.imag) <= 1e-9 * abs(root):
+            paired.append(complex(root.real, 0))
+        elif root.imag > 0:
+            paired += [root, root.conjugate()]
+    return np.array(paired)
+
+
+def _least_squares(matrix, target):
+    solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)
+    return solution
+
+
+def vector_fit(frequency, values, pairs, iterations=FIT_ITERATIONS):
+    """Poles and residues of a tabulated response, relocating the poles as the zeros of a weighting function
+    (Gustavsen and Semlyen's vector fitting), each point weighted by its own magnitude."""
+    unit = 2 * np.pi * 1e9     # s in rad/ns keeps the least squares well scaled
+    s = 2j * np.pi * np.asarray(frequency, float) / unit
+    values = np.asarray(values, complex)
+    weight = 1 / np.maximum(np.abs(values), 1e-3 * np.abs(values).max())
+    poles = _paired(np.array([complex(-beta / 100, beta) for beta in np.geomspace(abs(s[0]), abs(s[-1]), pairs)]))
+    for _ in range(iterations):
+        basis = _basis(s, poles)
+        count = basis.shape[1]
+        matrix = np.hstack([basis, np.ones((s.size, 1)), -values[:, None] * basis]) * weight[:, None]
+        weighting = _least_squares(matrix, values * weight)[count + 1:]
+        state, gain = np.zeros((count, count)), np.zeros(count)
+        row = 0
+        for pole, size in _pole_blocks(poles):
+            if size == 1:
+                state[row, row], gain[row] = pole.real, 1
+            else:
+                state[row:row + 2, row:row + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+                gain[row:row + 2] = [2, 0]
+            row += size
+        poles = _paired(np.linalg.eigvals(state - np.outer(gain, weighting)))
+    solution = _least_squares(np.hstack([_basis(s, poles), np.ones((s.size, 1))]) * weight[:, None], values * weight)
+    residues, row = [], 0
+    for pole, size in _pole_blocks(poles):
+        if size == 1:
+            residues.append(complex(solution[row]))
+        else:
+            residue = complex(solution[row], solution[row + 1])
+            residues += [residue, residue.conjugate()]
+        row += size
+    fitted = Rational(poles * unit, np.array(residues) * unit, float(solution[-1]), 0.0)
+    fitted.error = float(np.max(np.abs(fitted(frequency) - values)) / np.abs(values).max())
+    return fitted
+
+
+def fit_loop(divider):
+    """H = Z_q G_q over Z_q's table, with the fewest pole pairs that fit it."""
+    frequency = divider.quad_impedance.frequency
+    values = divider.quad_impedance.values * np.array([divider.quad_response(f) for f in frequency])
+    best = None
+    for pairs in FIT_PAIRS:
+        fitted = vector_fit(frequency, values, pairs)
+        if best is None or fitted.error < best.error:
+            best = fitted
+        if fitted.error <= FIT_ERROR:
+            return fitted
+    raise MeasurementError(f"the loop's response fits to {100 * best.error:.2g} % at best, "
+                           f"{100 * FIT_ERROR:g} % needed")
+
+
+@dataclass
 class Divider:
     quad_thermal_voltage: float  # V
     quad_response: Response      # the quad's transconductance over its tanh's centre slope
@@ -121,6 +246,7 @@ class Divider:
     quad_impedance: Response     # V per A
     output_impedance: Response   # V per A
     returns: dict = None         # f_out: Return, where measured
+    loop: Rational = None        # fitted H = Z_q G_q, made when first needed
 
 
 @dataclass
@@ -200,6 +326,54 @@ def balance(divider, fin, vin_pp, start=START_V, harmonics=HARMONICS):
     return None
 
 
+def run_in_time(divider, fin, vin_pp, start=START_V, cycles=RUN_CYCLES, steps=STEPS):
+    """v_e over each output period (cycles x steps) of the loop run in time from a kick that peaks at start.
+
+    Each pole's state is held exactly over a step with the quad's current held (zero-order hold). Where the
+    large-signal return was measured, the fundamental of the quad's current over the last period is fed back
+    once more times Z_q(|I_o,1|) / Z_q - 1, so that in steady state the fundamental sees Z_q at its own
+    amplitude, as in the balance."""
+    if divider.loop is None:
+        divider.loop = fit_loop(divider)
+    poles, residues, direct = divider.loop.poles, divider.loop.residues, divider.loop.direct
+    fout = fin / 2
+    returned = (divider.returns or {}).get(fout)
+    small_signal = divider.quad_impedance(fout)
+    dt = 1 / (fout * steps)
+    decay = np.exp(poles * dt)
+    gain = (decay - 1) / poles
+    time = np.arange(cycles * steps) * dt
+    pair = divider.conversion.current * np.tanh(vin_pp / divider.conversion.scale * np.cos(2 * np.pi * fin * time))
+    turn = np.exp(2j * np.pi * np.arange(steps) / steps)
+    # the kick: every pole's state at one charge, scaled so that the response peaks at start
+    state = np.ones(poles.size, complex)
+    peak = max(abs(float(np.real(residues @ (state * decay ** step)))) for step in range(4 * steps))
+    state *= start / peak
+    drive = np.empty(time.size)
+    current, fundamental, correction = 0.0, 0j, 0j
+    for step in range(time.size):
+        phase = step % steps
+        if phase == 0 and returned is not None:
+            correction = (returned(abs(fundamental))[0] / small_signal - 1) * fundamental
+            fundamental = 0j
+        # the direct term sees the previous step's current, which avoids solving the tanh in each step
+        drive[step] = float(np.real(residues @ state)) + direct * current
+        current = pair[step] * math.tanh(drive[step] / (2 * divider.quad_thermal_voltage))
+        fundamental += 2 * current / (steps * turn[phase])
+        state = decay * state + gain * (current + float(np.real(correction * turn[phase])))
+    return drive.reshape(cycles, steps)
+
+
+def reaches(divider, state, start=START_V):
+    """Whether the loop run in time from its kick comes to the balance: its fundamental at the quad over the
+    last output periods averages within REACH of the balance's."""
+    periods = run_in_time(divider, state.fin, state.vin_pp, start)[-RATIO_CYCLES:]
+    turn = np.exp(-2j * np.pi * np.arange(periods.shape[1]) / periods.shape[1])
+    found = np.mean(np.abs(2 * np.mean(periods * turn, axis=1)))
+    balanced = abs(divider.quad_response(state.fin / 2) * state.quad[1])
+    return bool(abs(found / balanced - 1) <= REACH)
+
+
 def small_signal_gain(divider, fin, vin_pp):
     """The loop's gain for a small output: |Z_q(f_out) G_q(f_out)| I_d1 / (4 V_T)."""
     fout = fin / 2
@@ -207,16 +381,23 @@ def small_signal_gain(divider, fin, vin_pp):
             / (4 * divider.quad_thermal_voltage))
 
 
-def passes(divider, fin, vin_pp, harmonics=HARMONICS):
-    """The transistor search's criterion: divided, with enough swing for the next stage."""
+def passes(divider, fin, vin_pp, harmonics=HARMONICS, from_seed=True):
+    """The transistor search's criterion: divided, with enough swing for the next stage, in a state that the
+    loop reaches from its seed. A balance cut to fewer harmonics can't be judged by the run in time, which
+    carries them all, so from_seed=False leaves that out."""
     state = balance(divider, fin, vin_pp, harmonics=harmonics)
-    return state is not None and state.divides and state.swing_mvpp >= MIN_SWING_MVPP
+    return (state is not None and state.divides and state.swing_mvpp >= MIN_SWING_MVPP
+            and (not from_seed or reaches(divider, state)))
 
 
-def bisect(step, low, high):
+def bisect(step, low, tops):
     if step(low):
         raise MeasurementError(f"the model passes at {low:g} mVpp: it regenerates without input")
-    if not step(high):
+    for high in tops:
+        if step(high):
+            break
+        low = high
+    else:
         return None
     while high - low > RESOLUTION_MVPP:
         middle = 0.5 * (low + high)
@@ -227,14 +408,14 @@ def bisect(step, low, high):
     return high
 
 
-def min_input_mvpp(divider, fin, low=LOW_MVPP, high=HIGH_MVPP, harmonics=HARMONICS):
-    """Smallest vin_pp that passes, by bisection; None where the top fails."""
-    return bisect(lambda vin_mvpp: passes(divider, fin, vin_mvpp / 1e3, harmonics), low, high)
+def min_input_mvpp(divider, fin, low=LOW_MVPP, tops=TOPS_MVPP, harmonics=HARMONICS, from_seed=True):
+    """Smallest vin_pp that passes, by bisection; None where every top fails."""
+    return bisect(lambda vin_mvpp: passes(divider, fin, vin_mvpp / 1e3, harmonics, from_seed), low, tops)
 
 
-def onset_mvpp(divider, fin, low=LOW_MVPP, high=HIGH_MVPP):
+def onset_mvpp(divider, fin, low=LOW_MVPP, tops=TOPS_MVPP):
     """Small-signal threshold, where small_signal_gain reaches one."""
-    return bisect(lambda vin_mvpp: small_signal_gain(divider, fin, vin_mvpp / 1e3) >= 1, low, high)
+    return bisect(lambda vin_mvpp: small_signal_gain(divider, fin, vin_mvpp / 1e3) >= 1, low, tops)
 
 
 def integrated(frequency, density):
@@ -283,8 +464,10 @@ def divider(blocks):
     output_impedance = Response(blocks.frequency, blocks.output_impedance)
     fout = blocks.fin / 2
     returns = {fout: Return(quad_impedance(fout), output_impedance(fout), blocks.returns)}
-    return Divider(quad.thermal_voltage, Response(frequency, np.asarray(transconductance) / centre), conversion,
-                   quad_impedance, output_impedance, returns)
+    model = Divider(quad.thermal_voltage, Response(frequency, np.asarray(transconductance) / centre), conversion,
+                    quad_impedance, output_impedance, returns)
+    model.loop = fit_loop(model)
+    return model
 
 
 def at(frequency, values, where):
@@ -300,14 +483,15 @@ def figures(blocks):
 
     minimum = min_input_mvpp(model, fin)
     if minimum is None:
-        raise MeasurementError(f"no passing top: the model does not divide {fin / 1e9:g} GHz at {HIGH_MVPP:g} mVpp")
+        raise MeasurementError(f"no passing top: the model does not divide {fin / 1e9:g} GHz at "
+                               + " or ".join(f"{top:g}" for top in TOPS_MVPP) + " mVpp")
     values["min_input_mvpp"] = minimum
     onset = onset_mvpp(model, fin)
     values["onset_mvpp"] = math.nan if onset is None else onset
 
     # A model that does not divide at the swing rows' input fails them by nan, as the transistors' do.
     state = balance(model, fin, VIN_SWING_MVPP / 1e3)
-    if state is None or not state.divides:
+    if state is None or not state.divides or not reaches(model, state):
         print(f"# no division at {VIN_SWING_MVPP:g} mVpp, so no swing and no jitter")
         values.update(dict.fromkeys(("swing_mvpp", "theta_deg", "jitter_fs", "noise_balanced_mv", "noise_switched_mv",
                                      "balanced_weight", "slope_mv_per_ps"), math.nan))
@@ -334,6 +518,8 @@ def figures(blocks):
     values["conversion_fit_error_pct"] = conversion_error * 100
     values["loop_impedance_ohm"] = abs(model.quad_impedance(fout))
     values["loop_phase_deg"] = math.degrees(np.angle(model.quad_impedance(fout)))
+    values["loop_fit_poles"] = model.loop.poles.size
+    values["loop_fit_error_pct"] = model.loop.error * 100
     values["output_impedance_ohm"] = abs(model.output_impedance(fout))
     values["buffer_gain"] = float(np.interp(np.log(fout), np.log(blocks.frequency), blocks.buffer_gain))
     return values

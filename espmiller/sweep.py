@@ -177,7 +177,7 @@ def table(points, run, corners=CORNERS, model_points=None, model_run=None):
         f"\\*: {TOP_MVPP:.0f} mVpp fails, so the search bisects between {TOP_MVPP:.0f} and {CEILING_MVPP:.0f} mVpp.",
     ]
     if model_points:
-        lines.append("The model bisects from 5 to 400 mVpp; none: it does not divide at 400 mVpp.")
+        lines.append("The model bisects from 5 mVpp to 200, or to 400 where 200 fails; none: it divides at neither.")
     lines.append("")
     return "\n".join(lines)
 

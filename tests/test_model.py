@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from espmiller import model
-from espmiller.measure import MeasurementError
+from espmiller.measure import MeasurementError, NoOutput, ratio
+from espmiller.search import RATIO_HIGH, RATIO_LOW
 
 THERMAL_VOLTAGE = 0.025852   # kT/q at 27 C
 RESISTANCE = 500.0
@@ -62,7 +63,8 @@ def closed_form_min_input_mvpp(resistance=RESISTANCE):
 def test_closed_form_minimum_input():
     expected = closed_form_min_input_mvpp()
     assert expected == pytest.approx(43.45, abs=0.05)
-    assert model.min_input_mvpp(ideal(), FIN, harmonics=(1,)) == pytest.approx(expected, rel=0.02)
+    # the fundamental alone: the one-pole loop run in time never divides (below), so it is not asked
+    assert model.min_input_mvpp(ideal(), FIN, harmonics=(1,), from_seed=False) == pytest.approx(expected, rel=0.02)
 
 
 def test_closed_form_onset():
@@ -78,7 +80,7 @@ def test_closed_form_onset():
     ideal(thermal_voltage=THERMAL_VOLTAGE / 2),
 ], ids=["half resistance", "double resistance", "double thermal voltage", "half thermal voltage"])
 def test_closed_form_catches_a_factor_of_two(divider):
-    found = model.min_input_mvpp(divider, FIN, harmonics=(1,))
+    found = model.min_input_mvpp(divider, FIN, harmonics=(1,), from_seed=False)
     assert found is None or abs(found / closed_form_min_input_mvpp() - 1) > 0.02
 
 
@@ -112,9 +114,11 @@ def test_one_pole_loop_does_not_divide():
     assert direct_swing_mvpp(0.1, RESISTANCE, (POLE,), cycles=100) < 1.0
 
 
-def direct_swing_mvpp(vin_pp, resistance, frequencies, high_pass=None, cycles=150, steps=160):
-    """The same ideal loop integrated in time (RK4): a chain of real poles, after a high-pass where given, for
-    its swing over the last 20 cycles."""
+
+def direct_run(vin_pp, resistance, frequencies, high_pass=None, cycles=150, steps=160):
+    """The same ideal loop integrated in time (RK4) from 1 mV on every state: a chain of real poles, after a
+    high-pass where given. Over its last 20 cycles: whether it divides by the transistors' measure, and its
+    swing."""
     fout = FIN / 2
     taus = [1 / (2 * math.pi * pole) for pole in frequencies]
     coupling = 1 / (2 * math.pi * high_pass) if high_pass else None
@@ -149,7 +153,16 @@ def direct_swing_mvpp(vin_pp, resistance, frequencies, high_pass=None, cycles=15
         t += dt
         if step >= (cycles - 20) * steps:
             record.append(state[-1])
-    return 1e3 * (max(record) - min(record))
+    record = np.array(record)
+    try:
+        found = ratio(np.arange(record.size) * dt, record, FIN, 16)
+    except NoOutput:
+        found = math.nan
+    return RATIO_LOW <= found <= RATIO_HIGH, 1e3 * float(np.ptp(record))
+
+
+def direct_swing_mvpp(vin_pp, resistance, frequencies, high_pass=None, cycles=150):
+    return direct_run(vin_pp, resistance, frequencies, high_pass, cycles)[1]
 
 
 # two poles behind a coupling high-pass, as the macro's loop has
@@ -157,18 +170,51 @@ TWO_POLES = (40e9, 40e9)
 COUPLING = 2e9
 
 
-NO_SETTLED_STATE = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: near the low edge, where the sum term is strong, the balance finds a locked state "
-    "(370 mVpp) that the integration never settles into (30 to 124 mVpp); the model checks no stability"))
+def coupled():
+    return ideal(resistance=2 * RESISTANCE, frequencies=TWO_POLES, high_pass=COUPLING)
 
 
-@pytest.mark.parametrize("vin_pp", [pytest.param(0.05, marks=NO_SETTLED_STATE), 0.08, 0.15])
-def test_balance_against_direct_integration(vin_pp):
-    divider = ideal(resistance=2 * RESISTANCE, frequencies=TWO_POLES, high_pass=COUPLING)
-    state = model.balance(divider, FIN, vin_pp)
-    assert state is not None and state.divides
-    direct = direct_swing_mvpp(vin_pp, 2 * RESISTANCE, TWO_POLES, COUPLING)
-    assert state.swing_mvpp == pytest.approx(direct, rel=0.03)
+@pytest.mark.parametrize("vin_pp", [0.05, 0.08, 0.15])
+def test_against_direct_integration(vin_pp):
+    divider = coupled()
+    locked, swing_mvpp = direct_run(vin_pp, 2 * RESISTANCE, TWO_POLES, COUPLING)
+    assert model.passes(divider, FIN, vin_pp) == locked
+    if locked:
+        assert model.balance(divider, FIN, vin_pp).swing_mvpp == pytest.approx(swing_mvpp, rel=0.03)
+
+
+def test_a_balance_that_the_seed_does_not_reach():
+    # Near the low edge a locked balance exists (370 mVpp), and the integration holds it when started
+    # large, but from 1 mV it wanders between about 30 and 124 mVpp without locking.
+    divider = coupled()
+    state = model.balance(divider, FIN, 0.05)
+    assert state is not None and state.divides and state.swing_mvpp > 300
+    assert not direct_run(0.05, 2 * RESISTANCE, TWO_POLES, COUPLING)[0]
+    assert not model.reaches(divider, state)
+    assert not model.passes(divider, FIN, 0.05)
+
+
+def test_vector_fit_recovers_a_known_response():
+    frequency = np.geomspace(1e7, 300e9, 400)
+    s = 2j * np.pi * frequency
+    pole = 2 * np.pi * 30e9 * np.exp(1j * np.radians(120))
+    known = 1e14 * s / ((s + 2 * np.pi * 1e9) * (s - pole) * (s - pole.conjugate()))
+    fitted = model.vector_fit(frequency, known, pairs=3)
+    assert fitted.error < 1e-6
+    between = np.geomspace(2e7, 200e9, 37)
+    s = 2j * np.pi * between
+    expected = 1e14 * s / ((s + 2 * np.pi * 1e9) * (s - pole) * (s - pole.conjugate()))
+    assert np.max(np.abs(fitted(between) - expected)) < 1e-6 * np.max(np.abs(expected))
+    assert np.all(fitted.poles.real < 0)
+
+
+def test_a_response_that_does_not_fit_is_an_error():
+    frequency = np.geomspace(1e9, 300e9, 200)
+    noise = np.random.default_rng(7).normal(size=(2, frequency.size))
+    divider = ideal()
+    divider.quad_impedance = model.Response(frequency, 100 * (noise[0] + 1j * noise[1]))
+    with pytest.raises(MeasurementError, match="fits to"):
+        model.fit_loop(divider)
 
 
 def test_below_onset_dies_out():

@@ -51,14 +51,16 @@ the plan left out, so its figures are its own model's and not this circuit's.
      - Model and search judge different thresholds.
      - serious
      - The model solves its balance for the search's own criterion (divided, 150 mVpp at the
-       output) from the same 1 mV start; the small-signal threshold is printed and not judged.
+       output) from the same 1 mV start, and counts it only where the loop run in time from a
+       1 mV kick comes to it; the small-signal threshold is printed and not judged.
      - pytest case of an ideal tanh quad with a one-pole loop (closed-form answer within 2 %, a factor of
-       2 in either parameter caught); the goal ``model_error_pct`` at tt
+       2 in either parameter caught); pytest case of two poles behind a coupling high-pass
+       against a direct integration; the goal ``model_error_pct`` at tt
    * - R6
      - Nothing starts a symmetric loop.
      - serious
-     - Every transient bench holds the TIA outputs 1 mV apart by ``.ic`` at the operating
-       point; the step reaches the quad through C_lo.
+     - Every transient bench holds the TIA outputs 0.5 mV either side of their own operating
+       point by ``.ic``; the step reaches the quad through C_lo.
      - ``startup``; the runs with 0.1 mV and without the seed are recorded below.
    * - R7
      - A silent transient operating point.
@@ -227,9 +229,10 @@ Review of the revised plan
        sets both TIA outputs to one level, so a sample whose outputs sit apart starts from
        its own offset instead of 1 mV.
      - serious
-     - Kept: the window is the one the CI time allows (R8). The seed relative to each node's
-       own level is open.
-     - pending ``seed_per_sample``
+     - The window is kept, as the CI time allows (R8). The seed is now 0.5 mV either side of
+       each TIA output's own operating point, taken by a first ``op`` in each transient bench;
+       mismatch sample 4 got worse with it (design notes).
+     - ``benches/seed.spice``; ``min_input_56g_mismatch``
    * - V8
      - The plan gave no resistor widths; several resistors need more width or contacts for the
        fast_hot currents.

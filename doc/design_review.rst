@@ -216,7 +216,8 @@ Review of the revised plan
      - The quad bias resistors went to 590 ohm. With the circuit's own wiring no
        self-oscillation was found up to 14 mV of forced input offset at slow_hot, slow_cold and
        fast_hot; tt and ff at -40 C oscillate near 45 and 63 GHz at 18 and 14 mV, about five
-       sigma. Above about 225 mVpp at slow_hot the output still slips lock, which is open.
+       sigma. Above 230 mVpp at 60 GHz and 260 mVpp at 56 GHz at slow_hot the same loop holds a
+       2.5 to 2.8 GHz tone on the output; three attempts are in the design notes, and it is open.
      - design-time runs (design report); pending ``large_input_lock``
    * - V6
      - Every npn13G2 has the same 10% area sigma whatever its Nx, so a large quad or input pair

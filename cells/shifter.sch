@@ -7,8 +7,11 @@ E {}
 T {0.28 V drop} -245 -125 0 0 0.2 0.2 {}
 T {Keeps Q1P and Q1N under 1.45 V VCE
 at -40 C and 3.465 V.} -160 -190 0 0 0.2 0.2 {}
-T {Nx=2, 1.3 mA each} -377.5 7.5 0 0 0.2 0.2 {}
-T {1.3 mA pull-down} -357.5 137.5 0 0 0.2 0.2 {}
+T {Nx=2, 1.0 mA each} -377.5 7.5 0 0 0.2 0.2 {}
+T {1.0 mA pull-down. At fast corners the
+falling edge slews on it, which trims the
+3 fout content that made ff at -40 C and
+3.465 V lock wrongly at 44 GHz.} -357.5 137.5 0 0 0.2 0.2 {}
 T {Nx=4, 3.6 mA} 462.5 -252.5 0 0 0.2 0.2 {}
 T {Without QD, Q2P and Q2N would see
 1.9 V VCE, over the 1.6 V limit.} 550 -330 0 0 0.2 0.2 {}
@@ -80,7 +83,7 @@ N 160 180 160 220 {}
 N 250 180 250 220 {}
 C {devices/iopin.sym} -600 -360 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -600 220 0 1 {name=p2 lab=vee}
-C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=3.5u l=55u model=rsil body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -260 -170 0 0 {name=RCONE w=3.5u l=73u model=rsil body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -320 -100 0 0 {name=l23 lab=cone}
 C {sg13g2_pr/npn13G2.sym} -400 -20 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} -120 -20 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=2}
@@ -88,8 +91,8 @@ C {devices/lab_wire.sym} -260 -20 0 0 {name=l3 lab=vee}
 C {devices/ipin.sym} -560 -20 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -560 20 0 0 {name=p5 lab=inn}
 C {devices/lab_pin.sym} -60 -20 0 1 {name=l6 lab=inn}
-C {sg13g2_pr/rppd.sym} -380 110 0 0 {name=R1P w=1.5u l=8.52u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -140 110 0 1 {name=R1N w=1.5u l=8.52u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -380 110 0 0 {name=R1P w=1.3u l=9.95u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -140 110 0 1 {name=R1N w=1.3u l=9.95u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -460 40 0 0 {name=l7 lab=midp}
 C {devices/lab_pin.sym} -60 40 0 1 {name=l8 lab=midn}
 C {sg13g2_pr/npn13G2.sym} 440 -280 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=4}

@@ -31,7 +31,7 @@ def fill(template, header, netlist, fin, vin_mvpp, benches=None):
 
 
 def _measured(function, *arguments):
-    """A figure, or nan where the output does not toggle."""
+    """A figure, or nan where the signal is flat."""
     try:
         return function(*arguments)
     except NoOutput:
@@ -67,7 +67,7 @@ class Steps:
         # The driver's open-circuit swing is vin_pp, and pins that see more would flatter a passing step.
         # A failing step stands whatever the pins saw, since a louder input only makes it safer.
         window = WINDOW_CYCLES * 2 / self.fin
-        pins = pin_swing_mvpp(time, column(table, INP) - column(table, INN), time[-1] - window, time[-1])
+        pins = _measured(pin_swing_mvpp, time, column(table, INP) - column(table, INN), time[-1] - window, time[-1])
         if verdict and pins > vin_mvpp:
             raise SearchError(f"step {self.count} passed with the pins at {pins:.4g} mVpp, more than vin_pp = {vin_mvpp:.4g} mVpp")
         print(f"# step {self.count} vin={vin_mvpp:.4g} pins={pins:.4g} ratio={divided:.5g} swing={swing:.4g} {'pass' if verdict else 'fail'}",

@@ -39,6 +39,8 @@ amplitude = 0.2 if vin >= {threshold} else 0.0005
 outp = 1.3 + 0.5 * amplitude * np.sin(np.pi * fin * time)
 outn = 1.3 - 0.5 * amplitude * np.sin(np.pi * fin * time)
 pins = 1.5 if mode == "loud" or mode == "loud_below" and vin < {threshold} else 0.8
+if mode == "quiet_below" and vin < {threshold}:
+    pins = 0.4
 inp = 3.2 + 0.25 * pins * vin * np.sin(2 * np.pi * fin * time)
 inn = 3.2 - 0.25 * pins * vin * np.sin(2 * np.pi * fin * time)
 np.savetxt("wave.txt", np.column_stack([time, outp, outn, inp, inn]), fmt="%.9e",
@@ -141,3 +143,14 @@ def test_pins_louder_than_vin_pp_on_failing_steps_stand(bench, monkeypatch, caps
     template, run = bench
     assert sensitivity.main([str(template)]) == 0
     assert "min_input_mvpp = 7" in capsys.readouterr().out
+
+
+def test_quiet_pins_on_failing_steps_stand(bench, monkeypatch, capsys):
+    # A mismatch sample's driver can leave less than 5 mVpp at the pins for the 10 mVpp step,
+    # which fails whatever the pins saw.
+    monkeypatch.setenv("FAKE_MODE", "quiet_below")
+    template, run = bench
+    assert sensitivity.main([str(template)]) == 0
+    out = capsys.readouterr().out
+    assert "pins=nan" in out and "min_input_mvpp = 7" in out
+

@@ -29,25 +29,26 @@ The datasheet is `doc/datasheet.rst`. Its figures, from `signoff run signoff/esp
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
 | ratio at 44, 52, 56, 60 GHz, 200 mVpp | 1.99 to 2.01 | 2.000 | 1.9999 |
-| ratio at 40 and 66 GHz (own stretch rows) | 1.99 to 2.01 | 2.000 | 1.9999 |
+| ratio at 40 and 66 GHz (own stretch rows) | 1.99 to 2.01 | 2.000 | 1.4998 (fast_hot, 40 GHz), missed |
 | ratio at 75 GHz (stretch) | 1.99 to 2.01 | 2.000 | tt only |
-| minimum input at 56 GHz | 150 mVpp | 54.5 mVpp | 122.8 mVpp (slow_hot) |
-| minimum input, 5 mismatch samples | 150 mVpp | 51.6 to 170.3 mVpp | 259.4 mVpp (slow_hot), open |
-| minimum input at 56 GHz, model | within 20 % at tt | 50.9 mVpp (6.7 % low) | 121.8 mVpp (slow_hot) |
-| output swing into the next stage, 44 to 60 GHz | 300 mVpp | 776 mVpp | 392 mVpp (slow_hot, 60 GHz) |
-| output swing at 56 GHz, model (own row) | 300 mVpp | 910 mVpp | 443 mVpp (slow_hot) |
-| output cycles to 90% of swing | 40 | 2.1 | 3.9 (slow_hot) |
-| VCE max at 3.465 V | 1.6 V | 1.44 V | 1.47 V (slow_cold) |
+| minimum input at 56 GHz | 150 mVpp | 54.5 mVpp | 119.8 mVpp (slow_hot) |
+| minimum input, 5 mismatch samples | 150 mVpp | 51.6 to 212.5 mVpp | none up to 400 mVpp (slow_hot sample 4), open |
+| minimum input at 56 GHz, model | within 20 % at tt | 51.4 mVpp (5.8 % low) | 121.4 mVpp (slow_hot) |
+| output swing into the next stage, 44 to 60 GHz | 300 mVpp | 756 mVpp | 393 mVpp (slow_hot, 60 GHz) |
+| output swing at 56 GHz, model (own row) | 300 mVpp | 882 mVpp | 438 mVpp (slow_hot) |
+| output cycles to 90% of swing | 40 | 2.1 | 4.0 (slow_hot) |
+| VCE max at 3.465 V | 1.6 V | 1.42 V | 1.44 V (slow_cold) |
 | VBC max at slow_cold, 3.135 V (own row) | 0.3 V | | 0.29 V |
-| supply current, 3.3 V, 27 C | 24 mA | 19.9 mA | tt only |
+| supply current, 3.3 V, 27 C | 24 mA | 19.4 mA | tt only |
 | TIA phase margin | 45 deg | 98 deg | 97 deg (fast_hot) |
-| jitter, model estimate from `.noise` (stretch) | 50 fs | 41 fs | 83 fs (slow_hot), missed |
+| jitter, model estimate from `.noise` (stretch) | 50 fs | 43 fs | 86 fs (slow_hot), missed |
 
-The release check's last line is SIGNOFF FAIL: the mismatch row is open. The drawn loop alone
-(`signoff run signoff/loop.toml`) passes DRC, LVS, extraction and its row, and its layout fault
-is caught; both circuit faults are caught, one of them by the model's swing row. What is still
-open, with its figures, is in `signoff/pending`: the mismatch row, two crossings, lock above
-225 mVpp at slow_hot, the seed under mismatch and the model's missing stability check.
+The release check (commit 18205a6) ends SIGNOFF FAIL: the mismatch row is open. The drawn loop
+alone (`signoff run signoff/loop.toml`) passes DRC, LVS, extraction and its row, and its layout
+fault is caught; both circuit faults are caught, one of them by the model's swing row. What is
+still open, with its figures and three recorded attempts each, is in `signoff/pending`: the
+mismatch row, forward base-collector bias at the ff corner crossings, and lock above 200 mVpp at
+slow_hot.
 
 The design report is `doc/design.rst`, the reviews of the plan and of the first landing
 `doc/design_review.rst`, and the failures met on the way `doc/design_notes.rst`.

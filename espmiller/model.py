@@ -50,7 +50,7 @@ FIT_ITERATIONS = 20
 FIT_ERROR = 0.01             # largest misfit over the response's peak
 STEPS = 256                  # per output period
 RUN_CYCLES = 150             # output periods from the kick
-# The run leaves out the phase of Z_q at amplitude and holds the current over each step; where it locks its
+# The run applies Z_q at amplitude a period late and holds the current over each step; where it locks its
 # fundamental settles within 4 % of the balance's.
 REACH = 0.1
 
@@ -365,8 +365,8 @@ def run_in_time(divider, fin, vin_pp, start=START_V, cycles=RUN_CYCLES, steps=ST
 
 def reaches(divider, state, start=START_V):
     """Whether the loop run in time from its kick comes to the balance: in some output period its fundamental
-    at the quad is within REACH of the balance's. Whether it then stays is not asked, since the run's large-signal
-    return is only the balance's magnitude."""
+    at the quad is within REACH of the balance's. Whether it then stays is not asked: at large input the run
+    drifts where the transistors hold lock."""
     periods = run_in_time(divider, state.fin, state.vin_pp, start)
     turn = np.exp(-2j * np.pi * np.arange(periods.shape[1]) / periods.shape[1])
     found = np.abs(2 * np.mean(periods * turn, axis=1))

@@ -104,6 +104,22 @@ def forced_offset(offset_mv, project_path=PROJECT):
                    "a design-time search with a forced input offset, run by hand")
 
 
+CONTRIBUTIONS_BENCH = "contributions"
+
+
+def contributions(project_path=PROJECT):
+    """The search with one device group's mismatch forced, the group and sign from the case that --at names."""
+    project = load(project_path)
+    sensitivity = next((bench for bench in project.get("bench", []) if bench["name"] == "sensitivity"), None)
+    if sensitivity is None or "cell" not in sensitivity:
+        raise MeasurementError(f"{project_path} has no sensitivity command bench")
+    project["bench"] = project.get("bench", []) + [{
+        "name": CONTRIBUTIONS_BENCH, "cell": sensitivity["cell"],
+        "command": "python3 -m espmiller.contributions benches/sensitivity.spice"}]
+    return derived(project, (CONTRIBUTIONS_BENCH,), project_corners(project_path), [],
+                   "design-time searches with one group's mismatch forced, run by hand")
+
+
 def write(configuration, path):
     """The configuration as TOML at path, read back once."""
     text = HEADER.format(source=PROJECT) + dumps(configuration)
@@ -120,14 +136,17 @@ def write(configuration, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m espmiller.configs")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--offset-mv", type=float, required=True)
+    chosen = parser.add_mutually_exclusive_group(required=True)
+    chosen.add_argument("--offset-mv", type=float)
+    chosen.add_argument("--contributions", action="store_true")
     try:
         arguments = parser.parse_args(argv)
     except SystemExit:
         return 1
 
     try:
-        print(write(forced_offset(arguments.offset_mv), arguments.output))
+        configuration = contributions() if arguments.contributions else forced_offset(arguments.offset_mv)
+        print(write(configuration, arguments.output))
     except (MeasurementError, OSError) as error:
         print(f"configs: {error}", file=sys.stderr)
         return 1

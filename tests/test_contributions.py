@@ -1,0 +1,67 @@
+import shutil
+import subprocess
+
+import pytest
+
+from espmiller import contributions
+from espmiller.measure import MeasurementError
+from espmiller.netlist import Netlist
+
+
+def test_sigma_of_the_kit_draw():
+    # 10 % area sigma an instance: VT x 0.1, times the square root of 2 for a pair
+    assert contributions.base_sigma_v(1, 27.0) == pytest.approx(3.656e-3, rel=1e-3)
+    assert contributions.base_sigma_v(4, 27.0) == pytest.approx(1.828e-3, rel=1e-3)
+    assert contributions.base_sigma_v(1, 27.0, pair=False) == pytest.approx(2.585e-3, rel=1e-3)
+    assert contributions.base_sigma_v(1, 100.0) == pytest.approx(4.547e-3, rel=1e-3)
+
+
+def test_case_from_numbers():
+    assert contributions.parse_case("0.0", "-1.0") == ("input_pair", -1.0)
+    assert contributions.parse_case("3", "2") == ("tia_pair", 2.0)
+    for group, sigmas in (("1.5", "1"), ("99", "1"), (None, "1"), ("0", "plus"), ("-1", "1")):
+        with pytest.raises(MeasurementError):
+            contributions.parse_case(group, sigmas)
+
+
+def test_base_source_on_every_unit(cases):
+    netlist = Netlist((cases / "pair_loads.spice").read_text())
+    said = contributions.force(netlist, "input_pair", 1.0, 27.0)
+    # two units a side: VT x 0.1 x sqrt(2) / sqrt(2)
+    assert said.startswith("input_pair: +2.586 mV at the bases of Xmixer_XQ1a, Xmixer_XQ1b")
+    lines = netlist.text().splitlines()
+    assert "Xmixer_XQ1a mixp forced_base1 tail vee npn13g2 Nx=1" in lines
+    assert "vforced_base1 forced_base1 inp dc 0.0025864925" in lines
+    assert "Xmixer_XQ2a mixn inn tail vee npn13g2 Nx=1" in lines
+
+
+def test_resistor_scaled_by_its_multiplier(cases):
+    netlist = Netlist((cases / "pair_loads.spice").read_text())
+    said = contributions.force(netlist, "mixer_loads", -1.0, 27.0)
+    factor = 1 - 0.55e-2 * 2 ** 0.5
+    assert said == f"mixer_loads: X12 times {factor:.6g}"
+    assert f"X12 vcc mixp vee rppd l=3u w=2u b=0 m={1 / factor:.9g}" in netlist.text().splitlines()
+
+
+def test_missing_group_members_fail(cases):
+    text = (cases / "pair_loads.spice").read_text()
+    with pytest.raises(MeasurementError, match="no instance matches"):
+        contributions.force(Netlist(text), "tia_pair", 1.0, 27.0)
+    with pytest.raises(MeasurementError, match="0 resistors between tiap and mixn"):
+        contributions.force(Netlist(text), "feedback", 1.0, 27.0)
+    doubled = text.replace("X13 vcc mixn", "X13 vcc mixp")
+    with pytest.raises(MeasurementError, match="2 resistors between vcc and mixp"):
+        contributions.force(Netlist(doubled), "mixer_loads", 1.0, 27.0)
+
+
+def test_forced_base_moves_the_base(tmp_path, cases):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = Netlist((cases / "pair_loads.spice").read_text())
+    contributions.force_base(netlist, ["xmixer_xq2*"], -0.004)
+    (tmp_path / "deck.sp").write_text("forced base\n" + netlist.text() + (
+        "vcc vcc 0 3\nvinp inp 0 1\nvinn inn 0 1\nxdut inp inn mixp mixn vcc 0 loop\n"
+        ".control\nop\nprint v(xdut.forced_base1)-v(inn) v(xdut.forced_base2)-v(inn)\n.endc\n.end\n"))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("v(")]
+    assert printed == [pytest.approx(-0.004, abs=1e-7)] * 2

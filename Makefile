@@ -11,7 +11,7 @@ LOOP_CELLS = mixer tia shifter
 
 include cells/netlist.mk
 
-.PHONY: all device sim test pytest signoff plots sweep temperature duty crossings offset-search clean layout layout-figure
+.PHONY: all device sim test pytest signoff plots sweep temperature duty crossings offset-search contributions clean layout layout-figure
 all: cells layout device
 
 # The drawn loop brings its own wiring, so its schematic drops the cells' wire loads.
@@ -75,6 +75,13 @@ offset-search: cells layout
 	$(PYTHON) -m espmiller.configs build/offset/offset_$(OFFSET_MV)mv.toml --offset-mv $(OFFSET_MV)
 	$(SIGNOFF) sim build/offset/offset_$(OFFSET_MV)mv.toml forced_offset --corner $(CORNER) --samples 0 --at fin=$(FIN) -j 1 \
 	  --out build/offset/$(CORNER)_$(OFFSET_MV)mv
+
+# every device group at plus and minus one sigma of its mismatch
+GROUPS = $(shell $(PYTHON) -c 'from espmiller.contributions import GROUPS; print(",".join(map(str, range(len(GROUPS)))))')
+contributions: cells layout
+	$(PYTHON) -m espmiller.configs build/contributions/contributions.toml --contributions
+	$(SIGNOFF) sim build/contributions/contributions.toml contributions --corner $(CORNER) --samples 0 --at fin=$(FIN) \
+	  --at group=$(GROUPS) --at sigmas=1,-1 -j $(JOBS) --out build/contributions/$(CORNER)
 
 clean:
 	rm -rf build

@@ -15,8 +15,8 @@ rtemperature temperature 0 1meg
 .control
 op
 let thermal_voltage = 8.617333e-5 * (v(temperature) + 273.15)
-let current_one = @q.xdut.xloop.xmixer_xq1.qnpn13g2[ic]
-let current_two = @q.xdut.xloop.xmixer_xq2.qnpn13g2[ic]
+let current_one = {current_one}
+let current_two = {current_two}
 let input_offset = thermal_voltage * ln(current_one / current_two)
 print input_offset
 run

@@ -112,9 +112,10 @@ def sense_mixer(netlist, subcircuit):
     quad = [element for element in devices if element.nodes[1].lower() in bases]
     emitters = {element.nodes[2].lower() for element in quad}
     pair = [element for element in devices if element.nodes[0].lower() in emitters]
-    if len(quad) != 4 or len(emitters) != 2 or len(pair) != 2:
+    sides = [sum(element.nodes[0].lower() == emitter for element in pair) for emitter in sorted(emitters)]
+    if len(quad) != 4 or len(emitters) != 2 or len(set(sides)) != 1 or not all(sides):
         raise MeasurementError(f"subckt {subcircuit.name}: {len(quad)} quad devices on {len(emitters)} emitter nets "
-                               f"and {len(pair)} input devices, four, two and two expected")
+                               f"and input devices {sides} a side, four, two and an equal number expected")
     plus_emitter = [element.nodes[2].lower() for element in quad
                     if element.nodes[0].lower() == PORT_PLUS and element.nodes[1].lower() == plus_base.lower()]
     if len(plus_emitter) != 1:

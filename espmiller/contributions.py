@@ -9,13 +9,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from espmiller.measure import MeasurementError
+from espmiller.pair import NPN
 from espmiller.netlist import Netlist
+from espmiller.pair import PLACES, input_sides
 from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
 from espmiller.sensitivity import search
 
 NETLIST_COPY = "forced.spice"
-NPN = "npn13g2"
 RESISTORS = ("rppd", "rsil")
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 # the kit's npn13G2 draws agauss(1, 0.1) of area per instance
@@ -30,6 +31,11 @@ class Base:
 
 
 @dataclass
+class InputPair:
+    """The input pair's first side, found behind the input's coupling cap whatever its units are named."""
+
+
+@dataclass
 class Resistor:
     """One resistor of a pair, given by its two nodes; sigma_pct is one resistor's own."""
     nodes: tuple
@@ -39,7 +45,7 @@ class Resistor:
 # Names are those of the extracted loop, which flattens mixer, tia and shifter. Resistor sigmas are the
 # spread of 40 seeds of the kit's mismatch library at each resistor's size, at 27 C.
 GROUPS = {
-    "input_pair": Base(("xmixer_xq1*",)),
+    "input_pair": InputPair(),
     "quad_left": Base(("xmixer_xq3*",)),
     "quad_right": Base(("xmixer_xq5*",)),
     "tia_pair": Base(("xtia_xqa*",)),
@@ -116,9 +122,27 @@ def scale_resistor(netlist, nodes, factor):
     return element.name
 
 
+def input_side(netlist):
+    """The subcircuit that holds the input pair, and the devices of its first side."""
+    for place in PLACES:
+        subcircuit = netlist.subcircuits.get(place.subcircuit)
+        if subcircuit is None:
+            continue
+        try:
+            return subcircuit, input_sides(subcircuit, place)[0]
+        except MeasurementError:
+            continue
+    raise MeasurementError("no subcircuit holds the input pair behind its coupling caps")
+
+
 def force(netlist, name, sigmas, celsius):
     """The netlist edited for one group and force, and a line that says what was forced."""
     group = GROUPS[name]
+    if isinstance(group, InputPair):
+        subcircuit, devices = input_side(netlist)
+        volts = sigmas * base_sigma_v(len(devices), celsius)
+        force_base(netlist, [element.name for element in devices], volts, within=subcircuit.name)
+        return f"{name}: {1e3 * volts:+.4g} mV at the bases of {', '.join(element.name for element in devices)}"
     if isinstance(group, Base):
         count = len(matching(netlist, group.devices, NPN))
         volts = sigmas * base_sigma_v(count, celsius, group.pair)

@@ -4,53 +4,23 @@ kit's draw (SIGNOFF_SIGMAS). With the pair steered the quad passes its LO straig
 import math
 import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from espmiller.contributions import NPN, base_sigma_v, force_base
+from espmiller.contributions import base_sigma_v, force_base
 from espmiller.measure import MeasurementError, run_ngspice
 from espmiller.netlist import Netlist, node_name
+from espmiller.pair import PLACES, input_base, on_base
 from espmiller.post import input_file, signoff_folder
 from espmiller.probes import DECK, LOG_FILE, fill, place_in_deck
 from espmiller.waveform import column, read_table
 
-CAPACITOR = "cap_cmim"
 NETLIST_COPY = "opened.spice"
 TABLE = "loop.txt"
 # The loop's own mode sits well below fout, and fout spans 22 to 30 GHz.
 MODE_BAND_HZ = (0.1e9, 20e9)
 FOUT_GHZ = (22, 26, 30)
-
-
-@dataclass
-class Place:
-    """A subcircuit that holds the mixer: its RF input port and the quad's two LO base nets."""
-    subcircuit: str
-    input: str
-    lo: tuple
-
-
-# The schematic's mixer first; the flat extracted loop holds the same nets under the loop's names.
-PLACES = (Place("mixer", "inp", ("qp", "qn")), Place("loop", "inp", ("xmixer_qp", "xmixer_qn")))
-
-
-def input_base(subcircuit, port):
-    """The base net of one side of the input pair, behind the input's coupling cap."""
-    couplings = [element for element in subcircuit.elements
-                 if element.model == CAPACITOR and port in (node.lower() for node in element.nodes[:2])]
-    if len(couplings) != 1:
-        raise MeasurementError(f"subckt {subcircuit.name}: {len(couplings)} {CAPACITOR} on {port}, one expected")
-    return next(node for node in couplings[0].nodes[:2] if node.lower() != port)
-
-
-def on_base(subcircuit, net):
-    found = [element for element in subcircuit.elements
-             if element.model == NPN and element.nodes[1].lower() == net.lower()]
-    if not found:
-        raise MeasurementError(f"subckt {subcircuit.name}: no npn13G2 has its base on {net}")
-    return found
 
 
 def open_loop(netlist, place):
@@ -72,7 +42,7 @@ def open_loop(netlist, place):
 def force_input(netlist, place, celsius, sigmas):
     """The input pair's first side raised by sigmas of the pair's drawn offset; the volts applied."""
     subcircuit = netlist.subcircuits[place.subcircuit]
-    devices = on_base(subcircuit, input_base(subcircuit, place.input))
+    devices = on_base(subcircuit, input_base(subcircuit, place.inputs[0]))
     volts = sigmas * base_sigma_v(len(devices), celsius)
     if volts:
         force_base(netlist, [element.name for element in devices], volts, within=place.subcircuit)

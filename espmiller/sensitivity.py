@@ -6,25 +6,32 @@ import sys
 from pathlib import Path
 
 from espmiller.measure import MeasurementError, NoOutput, pin_swing_mvpp, ratio, run_ngspice, swing_mvpp
+from espmiller.pair import collector_currents
 from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_file, input_frequency, output,
                             signoff_folder, spice_number)
 from espmiller.search import SearchError, bisect, passes
 from espmiller.waveform import column, read_table
 
 PLACEHOLDERS = ("{header}", "{netlist}", "{fin}", "{vin_pp}")
+# filled only where the template holds them
+PAIR_PLACEHOLDERS = ("{current_one}", "{current_two}")
 DECK = "deck.sp"
+HIERARCHY_DECK = "hierarchy.sp"
 OFFSET = re.compile(r"^\s*input_offset\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
-def fill(template, header, netlist, fin, vin_mvpp, benches=None):
+def fill(template, header, netlist, fin, vin_mvpp, benches=None, currents=None):
     """One step's deck: {header} and {netlist} take the files' paths (for .include), {fin} Hz, {vin_pp} V,
-    and {benches} the template's own folder."""
+    {benches} the template's own folder, and {current_one} and {current_two} the input pair's collector
+    currents."""
     missing = [name for name in PLACEHOLDERS if name not in template]
     if missing:
         raise MeasurementError(f"the deck template lacks {', '.join(missing)}")
     values = {"{header}": str(header), "{netlist}": str(netlist), "{fin}": f"{fin:.9g}", "{vin_pp}": f"{vin_mvpp / 1e3:.9g}"}
     if benches is not None:
         values["{benches}"] = str(benches)
+    if currents is not None:
+        values.update(zip(PAIR_PLACEHOLDERS, currents))
     for name, value in values.items():
         template = template.replace(name, value)
     return template
@@ -41,8 +48,9 @@ def _measured(function, *arguments):
 class Steps:
     """One ngspice run per call, each in its own folder stepN; tells whether the divider divides."""
 
-    def __init__(self, template, folder, header, netlist, fin, benches=None):
+    def __init__(self, template, folder, header, netlist, fin, benches=None, currents=None):
         self.template = template
+        self.currents = currents
         self.benches = benches
         self.folder = Path(folder)
         self.header = header
@@ -54,7 +62,8 @@ class Steps:
         self.count += 1
         place = self.folder / f"step{self.count}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / DECK).write_text(fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches))
+        (place / DECK).write_text(fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches,
+                                             self.currents))
 
         run_ngspice(place, DECK, LOG_FILE)
 
@@ -81,25 +90,56 @@ def input_offset(log):
     return spice_number(found[-1]) if found else None
 
 
+def pair_currents(text, folder, header, netlist, fin, benches):
+    """The input pair's summed collector currents, for a template that prints the pair's offset."""
+    if not any(name in text for name in PAIR_PLACEHOLDERS):
+        return None
+    deck = Path(folder) / HIERARCHY_DECK
+    deck.write_text(fill(text, header, netlist, fin, 0.0, benches, ("0", "0")))
+    return collector_currents(Path(netlist).read_text(errors="replace"), deck)
+
+
 def search(template, folder, header, netlist, fin):
     """The bisection over one deck template, and the input offset that its first step printed."""
-    steps = Steps(Path(template).read_text(), folder, header, netlist, fin, Path(template).resolve().parent)
+    text, benches = Path(template).read_text(), Path(template).resolve().parent
+    currents = pair_currents(text, folder, header, netlist, fin, benches)
+    steps = Steps(text, folder, header, netlist, fin, benches, currents)
     result = bisect(steps)
     return result, input_offset(Path(folder) / "step1" / LOG_FILE)
 
 
+def operating_offset(template, folder, header, netlist, fin):
+    """The input offset that one run of the template prints at its operating point."""
+    text, benches = Path(template).read_text(), Path(template).resolve().parent
+    currents = pair_currents(text, folder, header, netlist, fin, benches)
+    if currents is None:
+        raise MeasurementError(f"{template} does not print the input pair's currents")
+    (Path(folder) / DECK).write_text(fill(text, header, netlist, fin, 0.0, benches, currents))
+    run_ngspice(folder, DECK, LOG_FILE)
+    offset = input_offset(Path(folder) / LOG_FILE)
+    if offset is None:
+        raise MeasurementError("the deck printed no input_offset")
+    return offset
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    only_offset = argv[:1] == ["--offset-only"]
+    argv = argv[1:] if only_offset else argv
     if len(argv) != 1:
-        print("usage: python3 -m espmiller.sensitivity TEMPLATE", file=sys.stderr)
+        print("usage: python3 -m espmiller.sensitivity [--offset-only] TEMPLATE", file=sys.stderr)
         return 1
 
     try:
         template = Path(argv[0])
         if not template.is_file():
             raise MeasurementError(f"{template}: no such deck template")
-        result, offset = search(template, signoff_folder(), input_file("SIGNOFF_HEADER"),
-                                input_file("SIGNOFF_NETLIST"), input_frequency())
+        arguments = (template, signoff_folder(), input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST"),
+                     input_frequency())
+        if only_offset:
+            print(f"input_offset_mv = {1e3 * operating_offset(*arguments):.6g}")
+            return 0
+        result, offset = search(*arguments)
     except (MeasurementError, SearchError, OSError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1

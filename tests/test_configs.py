@@ -84,6 +84,15 @@ def test_forced_offset(project, tmp_path):
     assert "spec" not in configuration
 
 
+def test_contributions(project, tmp_path):
+    path = configs.write(configs.contributions(project), tmp_path / "build" / "contributions.toml")
+    configuration = tomllib.loads(path.read_text())
+    assert [corner["name"] for corner in configuration["corner"]] == ["tt", "slow_hot"]
+    assert configuration["bench"] == [{
+        "name": "contributions", "cell": ["bias", "tia"],
+        "command": "python3 -m espmiller.contributions benches/sensitivity.spice"}]
+
+
 def test_missing_bench(project):
     with pytest.raises(MeasurementError, match="no bench stress"):
         configs.derived(configs.load(project), ["divide", "stress"], [CORNER], [], "why")

@@ -31,8 +31,8 @@ def test_base_source_on_every_unit(cases):
     assert said.startswith("input_pair: +2.586 mV at the bases of Xmixer_XQ1a, Xmixer_XQ1b")
     lines = netlist.text().splitlines()
     assert "Xmixer_XQ1a mixp forced_base1 tail vee npn13g2 Nx=1" in lines
-    assert "vforced_base1 forced_base1 inp dc 0.0025864925" in lines
-    assert "Xmixer_XQ2a mixn inn tail vee npn13g2 Nx=1" in lines
+    assert "vforced_base1 forced_base1 xmixer_bp dc 0.0025864925" in lines
+    assert "Xmixer_XQ2a mixn xmixer_bn tail vee npn13g2 Nx=1" in lines
 
 
 def test_resistor_scaled_by_its_multiplier(cases):
@@ -47,6 +47,8 @@ def test_missing_group_members_fail(cases):
     text = (cases / "pair_loads.spice").read_text()
     with pytest.raises(MeasurementError, match="no instance matches"):
         contributions.force(Netlist(text), "tia_pair", 1.0, 27.0)
+    with pytest.raises(MeasurementError, match="no subcircuit holds the input pair"):
+        contributions.force(Netlist(text.replace("X8 inp", "X8 inn")), "input_pair", 1.0, 27.0)
     with pytest.raises(MeasurementError, match="0 resistors between tiap and mixn"):
         contributions.force(Netlist(text), "feedback", 1.0, 27.0)
     doubled = text.replace("X13 vcc mixn", "X13 vcc mixp")
@@ -60,7 +62,7 @@ def test_forced_base_moves_the_base(tmp_path, cases):
     contributions.force_base(netlist, ["xmixer_xq2*"], -0.004)
     (tmp_path / "deck.sp").write_text("forced base\n" + netlist.text() + (
         "vcc vcc 0 3\nvinp inp 0 1\nvinn inn 0 1\nxdut inp inn mixp mixn vcc 0 loop\n"
-        ".control\nop\nprint v(xdut.forced_base1)-v(inn) v(xdut.forced_base2)-v(inn)\n.endc\n.end\n"))
+        ".control\nop\nprint v(xdut.forced_base1)-v(xdut.xmixer_bn) v(xdut.forced_base2)-v(xdut.xmixer_bn)\n.endc\n.end\n"))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     printed = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("v(")]

@@ -11,7 +11,7 @@ from pathlib import Path
 from espmiller.measure import MeasurementError
 from espmiller.pair import NPN
 from espmiller.netlist import Netlist
-from espmiller.pair import PLACES, input_sides
+from espmiller.pair import PLACES, input_sides, tail_side
 from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
 from espmiller.sensitivity import search
@@ -36,6 +36,11 @@ class InputPair:
 
 
 @dataclass
+class TailPair:
+    """The tail source under the input pair's first side, against the other side's."""
+
+
+@dataclass
 class Resistor:
     """One resistor of a pair, given by its two nodes; sigma_pct is one resistor's own."""
     nodes: tuple
@@ -51,7 +56,7 @@ GROUPS = {
     "tia_pair": Base(("xtia_xqa*",)),
     "follower_one": Base(("xshifter_xq1p*",)),
     "follower_two": Base(("xshifter_xq2p*",)),
-    "mixer_tail": Base(("xmixer_xqt*",), pair=False),
+    "mixer_tail": TailPair(),
     "mixer_loads": Resistor(("vcc", "mixp"), 0.55),
     "tia_loads": Resistor(("vcc", "tiap"), 0.41),
     "feedback": Resistor(("tiap", "mixn"), 0.53),
@@ -122,24 +127,26 @@ def scale_resistor(netlist, nodes, factor):
     return element.name
 
 
-def input_side(netlist):
-    """The subcircuit that holds the input pair, and the devices of its first side."""
+def input_side(netlist, tail=False):
+    """The subcircuit that holds the input pair, and the devices of its first side or of the tail under it."""
     for place in PLACES:
         subcircuit = netlist.subcircuits.get(place.subcircuit)
         if subcircuit is None:
             continue
         try:
-            return subcircuit, input_sides(subcircuit, place)[0]
+            devices = tail_side(subcircuit, place) if tail else input_sides(subcircuit, place)[0]
         except MeasurementError:
             continue
-    raise MeasurementError("no subcircuit holds the input pair behind its coupling caps")
+        return subcircuit, devices
+    where = " over its own tail" if tail else ""
+    raise MeasurementError(f"no subcircuit holds the input pair behind its coupling caps{where}")
 
 
 def force(netlist, name, sigmas, celsius):
     """The netlist edited for one group and force, and a line that says what was forced."""
     group = GROUPS[name]
-    if isinstance(group, InputPair):
-        subcircuit, devices = input_side(netlist)
+    if isinstance(group, (InputPair, TailPair)):
+        subcircuit, devices = input_side(netlist, tail=isinstance(group, TailPair))
         volts = sigmas * base_sigma_v(len(devices), celsius)
         force_base(netlist, [element.name for element in devices], volts, within=subcircuit.name)
         return f"{name}: {1e3 * volts:+.4g} mV at the bases of {', '.join(element.name for element in devices)}"

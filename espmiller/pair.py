@@ -45,6 +45,16 @@ def input_sides(subcircuit, place):
     return [on_base(subcircuit, input_base(subcircuit, port)) for port in place.inputs]
 
 
+def tail_side(subcircuit, place):
+    """The tail devices under the input pair's first side: the npn13G2 whose collector is that side's emitter."""
+    emitters = {element.nodes[2].lower() for element in input_sides(subcircuit, place)[0]}
+    found = [element for element in subcircuit.elements
+             if element.model == NPN and element.nodes[0].lower() in emitters]
+    if not found:
+        raise MeasurementError(f"subckt {subcircuit.name}: no npn13G2 has its collector on {', '.join(sorted(emitters))}")
+    return found
+
+
 def placed(netlist_text, deck):
     """The one place that the netlist defines and the deck instantiates below INSTANCE: the place and its
     instance path."""

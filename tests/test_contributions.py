@@ -67,3 +67,28 @@ def test_forced_base_moves_the_base(tmp_path, cases):
     assert done.returncode == 0, done.stdout + done.stderr
     printed = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("v(")]
     assert printed == [pytest.approx(-0.004, abs=1e-7)] * 2
+
+
+def test_tail_under_the_first_side(cases):
+    netlist = Netlist((cases / "split_tail.spice").read_text())
+    said = contributions.force(netlist, "mixer_tail", -3.0, 100.0)
+    assert said == "mixer_tail: -13.64 mV at the bases of Xmixer_XQTP"
+    lines = netlist.text().splitlines()
+    assert "Xmixer_XQTP xmixer_tailp forced_base1 xmixer_tep vee npn13g2 nx=2" in lines
+    assert "Xmixer_XQTN xmixer_tailn vbn xmixer_ten vee npn13g2 nx=2" in lines
+
+
+def test_pair_without_tail_fails(cases):
+    text = (cases / "split_tail.spice").read_text().replace("Xmixer_XQTP xmixer_tailp", "Xmixer_XQTP xmixer_other")
+    with pytest.raises(MeasurementError, match="over its own tail"):
+        contributions.force(Netlist(text), "mixer_tail", 1.0, 27.0)
+
+
+def test_project_rows_name_their_groups():
+    import tomllib
+    from pathlib import Path
+
+    project = tomllib.loads((Path(__file__).parent.parent / "signoff" / "espmiller.toml").read_text())
+    groups = {row["name"]: contributions.parse_case(row["at"]["group"], 1)[0]
+              for row in project["spec"] if "group" in row.get("at", {})}
+    assert groups == {"min_input_56g_offset": "input_pair", "min_input_56g_tail_offset": "mixer_tail"}

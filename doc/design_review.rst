@@ -253,3 +253,72 @@ Review of the revised plan
      - The locked ``vce_max`` row runs every corner at 3.465 V at 44 and 60 GHz; VBC at the hot
        corners is reported beside it.
      - ``vce_max``; design report
+
+Review of the landed divider
+----------------------------
+
+The divider as landed was read against its own clean-clone runs (the frequency sweep, ten
+mismatch draws at three corners, and the divide bench at 600 mVpp over 6 ns), and the proposed
+change went to one reviewer that had no part in it. Two of R9's estimates turned out wrong: the
+offset costs about 10 mVpp of minimum input per printed mV at slow_hot, not 4, and a draw near 2
+sigma already self-oscillates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The input pair's offset costs sensitivity in band. The quad passes its LO straight
+       through in proportion to the pair's DC imbalance, which adds to or subtracts from the
+       division term at fout; at slow_hot a forced -11 mV base offset needed 179 mVpp and +11 mV
+       75, against 123 without. No loop filter removes it.
+     - serious
+     - The mixer tail is split: each side of the input pair has its own degenerated tail
+       source, and a 0.49 pF cap joins the two emitters at RF. The pair's base offset no
+       longer sets its DC currents; only the tail devices' draw does, through 0.14 V of
+       degeneration.
+     - ``min_input_56g_offset`` and ``min_input_56g_tail_offset`` (plus and minus three sigma,
+       every corner); ``min_input_56g_mismatch``; ``make contributions``
+   * - G2
+     - The same term closes a second loop through the LO coupling caps with its zero-phase
+       crossing near 3 to 4.5 GHz. At -3 sigma of the pair's draw its in-phase return was
+       1.27 to 1.78 (slow_hot to fast_hot), so the worst draw oscillated alone at 10 mVpp, and
+       at 600 mVpp slow_hot read 2.012 and 1.993 at 56 and 60 GHz with fin at -24 dBc.
+     - serious
+     - With the split tail the pair's offset no longer steers the quad; the mode's return at
+       three sigma is printed by the offset-mode bench before and after.
+     - ``offset_mode`` bench at every corner (design report); ``divides_600mv``,
+       ``spur_600mv``
+   * - G3
+     - The bench's driver cannot make more than 500 mVpp: its second tail current goes
+       negative with the fixed 5 mA.
+     - serious (bench)
+     - The driver's currents are sized for the largest row.
+     - ``divides_600mv`` with the pins read
+   * - G4
+     - The self-heating NaN in the operating point is not confined to the driver: a slow_hot
+       mismatch run failed with the matrix singular at the load's quad base and tail.
+     - serious
+     - An operating-point procedure that seeds the real operating point, in place of
+       simulator options that only moved the failure.
+     - every run of CI gives a figure (see the design report)
+   * - G5
+     - The V-curve's minimum spreads from at or below 30 GHz (slow_hot) to 42 to 48 GHz
+       (fast_hot); centring slow_hot alone pushes fast_hot's low edge off the band.
+     - serious
+     - Not changed in this revision: the split tail removes the mismatch cost that made
+       slow_hot's margin too small, and the spread itself stays as it was.
+     - ``make sweep``; pending ``corner_spread``
+   * - G6
+     - The kit draws one area factor per npn13G2 instance whatever its Nx, and the printed
+       offsets of ten draws (sigma 5.2 mV at tt) exceeded that draw (3.7 mV).
+     - serious
+     - Measured by forcing each device group in turn at slow_hot (design report). Splitting
+       the pair into unit instances was tried and not kept (design notes); the split tail
+       takes the pair's draw out of the DC currents instead.
+     - ``make contributions``; ``input_offset_sigma`` (20 samples, every corner)

@@ -14,11 +14,13 @@ from espmiller.netlist import Netlist
 from espmiller.pair import PLACES, input_sides, tail_side
 from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
-from espmiller.sensitivity import search
+from espmiller.sensitivity import operating_offset, search
 
 NETLIST_COPY = "forced.spice"
 RESISTORS = ("rppd", "rsil")
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
+CALIBRATION_STEPS = 4
+CALIBRATION_TOLERANCE = 0.03
 # the kit's npn13G2 draws agauss(1, 0.1) of area per instance
 AREA_SIGMA = 0.1
 
@@ -142,14 +144,19 @@ def input_side(netlist, tail=False):
     raise MeasurementError(f"no subcircuit holds the input pair behind its coupling caps{where}")
 
 
+def force_side(netlist, name, volts):
+    """The input pair's first side, or the tail under it, raised by volts; a line that says so."""
+    subcircuit, devices = input_side(netlist, tail=isinstance(GROUPS[name], TailPair))
+    force_base(netlist, [element.name for element in devices], volts, within=subcircuit.name)
+    return f"{name}: {1e3 * volts:+.4g} mV at the bases of {', '.join(element.name for element in devices)}"
+
+
 def force(netlist, name, sigmas, celsius):
     """The netlist edited for one group and force, and a line that says what was forced."""
     group = GROUPS[name]
     if isinstance(group, (InputPair, TailPair)):
-        subcircuit, devices = input_side(netlist, tail=isinstance(group, TailPair))
-        volts = sigmas * base_sigma_v(len(devices), celsius)
-        force_base(netlist, [element.name for element in devices], volts, within=subcircuit.name)
-        return f"{name}: {1e3 * volts:+.4g} mV at the bases of {', '.join(element.name for element in devices)}"
+        _, devices = input_side(netlist, tail=isinstance(group, TailPair))
+        return force_side(netlist, name, sigmas * base_sigma_v(len(devices), celsius))
     if isinstance(group, Base):
         count = len(matching(netlist, group.devices, NPN))
         volts = sigmas * base_sigma_v(count, celsius, group.pair)
@@ -160,27 +167,75 @@ def force(netlist, name, sigmas, celsius):
     return f"{name}: {resistor} times {1 + relative:.6g}"
 
 
+def calibrate(printed_at, target_v, first_v):
+    """The base force at which printed_at(volts), the printed offset, comes within CALIBRATION_TOLERANCE of
+    target_v, by secant steps from 0 and first_v."""
+    points = [(0.0, printed_at(0.0)), (first_v, printed_at(first_v))]
+    for _ in range(CALIBRATION_STEPS):
+        (volts_one, printed_one), (volts_two, printed_two) = points[-2:]
+        if abs(printed_two - target_v) <= CALIBRATION_TOLERANCE * abs(target_v):
+            return volts_two, printed_two
+        if printed_two == printed_one:
+            raise MeasurementError(f"the printed offset does not move between {1e3 * volts_one:.4g} and "
+                                   f"{1e3 * volts_two:.4g} mV of force")
+        volts = volts_two + (target_v - printed_two) * (volts_two - volts_one) / (printed_two - printed_one)
+        points.append((volts, printed_at(volts)))
+    volts, printed = points[-1]
+    if abs(printed - target_v) > CALIBRATION_TOLERANCE * abs(target_v):
+        raise MeasurementError(f"the printed offset reached {1e3 * printed:.4g} mV, not {1e3 * target_v:.4g} mV, "
+                               f"in {CALIBRATION_STEPS} steps")
+    return volts, printed
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m espmiller.contributions TEMPLATE", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m espmiller.contributions TEMPLATE [OFFSET_TEMPLATE]", file=sys.stderr)
         return 1
 
     try:
         template = Path(argv[0])
-        if not template.is_file():
-            raise MeasurementError(f"{template}: no such deck template")
+        templates = [Path(name) for name in argv]
+        missing = [str(name) for name in templates if not name.is_file()]
+        if missing:
+            raise MeasurementError(f"{', '.join(missing)}: no such deck template")
         temperature = os.environ.get("SIGNOFF_TEMP")
         if temperature is None:
             raise MeasurementError("SIGNOFF_TEMP is not set")
         folder = signoff_folder()
-        netlist = Netlist(input_file("SIGNOFF_NETLIST").read_text(errors="replace"))
-        name, sigmas = parse_case(os.environ.get("SIGNOFF_GROUP"), os.environ.get("SIGNOFF_SIGMAS"))
-        said = force(netlist, name, sigmas, float(temperature))
+        header, fin = input_file("SIGNOFF_HEADER"), input_frequency()
+        text = input_file("SIGNOFF_NETLIST").read_text(errors="replace")
         copy = folder / NETLIST_COPY
-        copy.write_text(netlist.text())
+        target = os.environ.get("SIGNOFF_PRINTED_MV")
+        name, sigmas = parse_case(os.environ.get("SIGNOFF_GROUP"), os.environ.get("SIGNOFF_SIGMAS", "0" if target else None))
+
+        if target is None:
+            netlist = Netlist(text)
+            said = force(netlist, name, sigmas, float(temperature))
+            copy.write_text(netlist.text())
+        else:
+            # The force is set where the printed offset, VT ln(I1/I2) at the operating point, reads the target.
+            if len(templates) != 2 or not isinstance(GROUPS[name], (InputPair, TailPair)):
+                raise MeasurementError("a printed-offset target needs the input pair or the tail and an offset template")
+            count = len(input_side(Netlist(text), tail=isinstance(GROUPS[name], TailPair))[1])
+
+            def printed_at(volts):
+                netlist = Netlist(text)
+                force_side(netlist, name, volts)
+                copy.write_text(netlist.text())
+                place = folder / f"calibration{len(list(folder.glob('calibration*'))) + 1}"
+                place.mkdir(parents=True, exist_ok=True)
+                return operating_offset(templates[1], place, header, copy, fin)
+
+            target_v = float(target) / 1e3
+            first = math.copysign(3 * base_sigma_v(count, float(temperature)), target_v)
+            volts, printed = calibrate(printed_at, target_v, first)
+            netlist = Netlist(text)
+            said = force_side(netlist, name, volts) + f", printing {1e3 * printed:+.4g} mV"
+            copy.write_text(netlist.text())
+
         print(f"# {said}", flush=True)
-        result, offset = search(template, folder, input_file("SIGNOFF_HEADER"), copy, input_frequency())
+        result, offset = search(template, folder, header, copy, fin)
     except (MeasurementError, SearchError, OSError, ValueError) as error:
         print(f"contributions: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 
@@ -92,3 +93,29 @@ def test_project_rows_name_their_groups():
     groups = {row["name"]: contributions.parse_case(row["at"]["group"], 1)[0]
               for row in project["spec"] if "group" in row.get("at", {})}
     assert groups == {"min_input_56g_offset": "input_pair", "min_input_56g_tail_offset": "mixer_tail"}
+    # the tail is forced to three sigma of the printed offset that the sigma row bounds
+    rows = {row["name"]: row for row in project["spec"]}
+    bound = rows["input_offset_sigma"]["max"]
+    assert rows["input_offset_sigma"]["samples"] >= 20
+    assert sorted(rows["min_input_56g_tail_offset"]["at"]["printed_mv"]) == pytest.approx([-3 * bound, 3 * bound])
+
+
+def test_calibration_finds_the_printed_target():
+    # a degenerated tail prints about a fifth of its base force, plus the circuit's own offset
+    calls = []
+
+    def printed(volts):
+        calls.append(volts)
+        return 0.0001 + 0.02 * math.tanh(volts / 0.1)
+
+    volts, reached = contributions.calibrate(printed, -0.004, -0.0136)
+    assert reached == pytest.approx(-0.004, rel=0.03)
+    assert volts == pytest.approx(0.1 * math.atanh(-0.0041 / 0.02), rel=0.05)
+    assert calls[:2] == [0.0, -0.0136]
+
+
+def test_calibration_that_cannot_reach_fails():
+    with pytest.raises(MeasurementError, match="does not move"):
+        contributions.calibrate(lambda volts: 0.001, 0.004, 0.0136)
+    with pytest.raises(MeasurementError, match="not 4 mV"):
+        contributions.calibrate(lambda volts: 0.002 * math.tanh(volts / 0.01), 0.004, 0.0136)

@@ -14,9 +14,13 @@ slow_hot slipped lock at 200 mVpp.} -497.5 -122.5 0 0 0.2 0.2 {}
 T {Nx=4, 1.3 mA each} -237.5 67.5 0 0 0.2 0.2 {}
 T {315 fF, RF coupling} -655 55 0 1 0.2 0.2 {}
 T {0.24 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}
-T {2.5 mA at 27 C, rising with
-QREF's rsil: +23% at 100 C} 2.5 197.5 0 0 0.2 0.2 {}
-T {0.14 V degeneration} 22.5 305 0 0 0.2 0.2 {}
+T {half the tail, sets each side's DC
+current: 1.25 mA at 27 C, rising with
+QREF's rsil: +23% at 100 C} -207.5 142.5 0 0 0.2 0.2 {}
+T {0.14 V degeneration} -217.5 255 0 0 0.2 0.2 {}
+T {0.14 V degeneration} 217.5 255 0 1 0.2 0.2 {}
+T {0.49 pF joins the emitters
+at RF, 7 ohm at 44 GHz} 22.5 82.5 0 0 0.2 0.2 {}
 T {wire loads, from the extraction
 of the drawn loop} -620 210 0 0 0.2 0.2 {}
 N -780 -460 -340 -460 {}
@@ -26,8 +30,9 @@ N -780 360 -600 360 {}
 N -600 360 -510 360 {}
 N -510 360 -420 360 {}
 N -420 360 -330 360 {}
-N -330 360 0 360 {}
-N 0 360 280 360 {}
+N -330 360 -240 360 {}
+N -240 360 240 360 {}
+N 240 360 280 360 {}
 N 280 360 370 360 {}
 N 370 360 460 360 {}
 N 460 360 550 360 {}
@@ -81,16 +86,15 @@ N -340 40 -280 40 {}
 N 640 40 520 40 {}
 N 520 40 400 40 {}
 N 400 40 280 40 {}
-N -240 70 -240 110 {}
-N -240 110 -100 110 {}
-N -100 110 0 110 {}
-N 0 110 240 110 {}
-N 240 110 240 70 {}
-N 0 140 0 110 {}
-N 0 170 70 170 {}
-N 0 200 0 220 {}
-N 0 220 0 240 {}
-N 0 300 0 360 {}
+N -240 70 -240 140 {}
+N 240 70 240 140 {}
+N -240 170 -170 170 {}
+N 240 170 170 170 {}
+N -240 200 -240 240 {}
+N 240 200 240 240 {}
+N -240 300 -240 360 {}
+N 240 300 240 360 {}
+N 720 310 720 360 {}
 N -600 310 -600 360 {}
 N -510 310 -510 360 {}
 N -420 310 -420 360 {}
@@ -145,12 +149,21 @@ C {sg13g2_pr/rppd.sym} -520 70 0 0 {name=RBP w=1u l=8u model=rppd body=vee spice
 C {sg13g2_pr/rppd.sym} 520 70 0 1 {name=RBN w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l29 lab=vcm_in}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l30 lab=vcm_in}
-C {sg13g2_pr/npn13G2.sym} -20 170 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
-C {devices/lab_wire.sym} -100 110 0 0 {name=l31 lab=tail}
-C {devices/lab_pin.sym} -40 170 0 0 {name=l32 lab=vbn}
-C {devices/lab_pin.sym} 70 170 0 1 {name=l33 lab=vee}
-C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=RET w=8u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 220 0 0 {name=l34 lab=te}
+C {sg13g2_pr/npn13G2.sym} -260 170 0 0 {name=QTP model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_wire.sym} -240 110 0 0 {name=l31 lab=tailp}
+C {devices/lab_pin.sym} -280 170 0 0 {name=l32 lab=vbn}
+C {devices/lab_pin.sym} -170 170 0 1 {name=l33 lab=vee}
+C {sg13g2_pr/rppd.sym} -240 270 0 0 {name=RETP w=4u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -240 220 0 0 {name=l34 lab=tep}
+C {sg13g2_pr/npn13G2.sym} 260 170 0 1 {name=QTN model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_wire.sym} 240 110 0 0 {name=l44 lab=tailn}
+C {devices/lab_pin.sym} 280 170 0 1 {name=l45 lab=vbn}
+C {devices/lab_pin.sym} 170 170 0 0 {name=l46 lab=vee}
+C {sg13g2_pr/rppd.sym} 240 270 0 1 {name=RETN w=4u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 240 220 0 1 {name=l47 lab=ten}
+C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CE model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l48 lab=tailp}
+C {devices/lab_pin.sym} 0 130 0 0 {name=l49 lab=tailn}
 C {sg13g2_pr/cap_cpara.sym} -600 280 0 0 {name=W1 model=cparasitic C=7.1f spiceprefix=X}
 C {devices/lab_pin.sym} -600 250 0 0 {name=l35 lab=outp}
 C {sg13g2_pr/cap_cpara.sym} -510 280 0 0 {name=W3 model=cparasitic C=9.8f spiceprefix=X}
@@ -168,4 +181,6 @@ C {devices/lab_pin.sym} 460 250 0 0 {name=l41 lab=qn}
 C {sg13g2_pr/cap_cpara.sym} 550 280 0 0 {name=W8 model=cparasitic C=9.9f spiceprefix=X}
 C {devices/lab_pin.sym} 550 250 0 0 {name=l42 lab=bn}
 C {sg13g2_pr/cap_cpara.sym} 640 280 0 0 {name=W9 model=cparasitic C=10.4f spiceprefix=X}
-C {devices/lab_pin.sym} 640 250 0 0 {name=l43 lab=tail}
+C {devices/lab_pin.sym} 640 250 0 0 {name=l43 lab=tailp}
+C {sg13g2_pr/cap_cpara.sym} 720 280 0 0 {name=W10 model=cparasitic C=10.4f spiceprefix=X}
+C {devices/lab_pin.sym} 720 250 0 0 {name=l50 lab=tailn}

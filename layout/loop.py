@@ -29,7 +29,7 @@ TOP_VIA_MA = 1.4
 NARROW_MA = 0.36
 
 # largest DC currents over tt, slow_hot, slow_cold and fast_hot (the levels bench on the extracted loop), mA
-CURRENT = dict(mixer_tail=3.2, input_half=0.8, quad=0.8, mixer_load=1.8, tia=3.3, tia_tail=6.6,
+CURRENT = dict(tail_half=1.6, input_half=0.8, quad=0.8, mixer_load=1.8, tia=3.3, tia_tail=6.6,
                reference=0.75, cone=3.0, first=1.5, ctwo=4.7, second=2.4)
 
 layout = db.Layout()
@@ -219,8 +219,10 @@ Y_VEE = -9.0
 QUAD = [("XQ6", "outp", "qn"), ("XQ3", "outp", "qp"), ("XQ4", "outn", "qn"), ("XQ5", "outn", "qp")]
 # the left half carries inn, bn, qn, mixp, tian, midn and lon
 SIDES = {-1: dict(input="inn", lo="qn", mid="midn", cin="XCINN", rb="XRBN", clo="XCLON", rq="XRQN", rl="XRLP", pair="XQA",
+                  half="XQ2", tail="XQTN", tail_sink="XRETN",
                   rc="XRCA", rf="XRFA", cf="XCFA", first="XQ1N", first_sink="XR1N", second="XQ2N", second_sink="XR2N"),
          1: dict(input="inp", lo="qp", mid="midp", cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB",
+                 half="XQ1", tail="XQTP", tail_sink="XRETP",
                  rc="XRCB", rf="XRFB", cf="XCFB", first="XQ1P", first_sink="XR1P", second="XQ2P", second_sink="XR2P")}
 FEEDBACK_CAPS = all(SIDES[side]["cf"] in TIA for side in SIDES)
 if not FEEDBACK_CAPS and any(SIDES[side]["cf"] in TIA for side in SIDES):
@@ -228,6 +230,14 @@ if not FEEDBACK_CAPS and any(SIDES[side]["cf"] in TIA for side in SIDES):
 for name, collector, base in QUAD:
     if MIXER[name]["nets"][:2] != [collector, base]:
         sys.exit(f"loop.py: {name} has collector and base {MIXER[name]['nets'][:2]} in the mixer, not {collector} and {base}")
+# split tail: each input device's emitter on its own tail source, the two emitters joined by XCE
+for side, names in SIDES.items():
+    emitter = MIXER[names["half"]]["nets"][2]
+    if MIXER[names["tail"]]["nets"][0] != emitter or MIXER[names["tail_sink"]]["nets"][0] != MIXER[names["tail"]]["nets"][2]:
+        sys.exit(f"loop.py: {names['tail']} and {names['tail_sink']} are not the tail of {names['half']} (emitter {emitter})")
+    names["tail_net"] = emitter
+if sorted(MIXER["XCE"]["nets"][:2]) != sorted(SIDES[side]["tail_net"] for side in SIDES):
+    sys.exit(f"loop.py: XCE joins {MIXER['XCE']['nets'][:2]}, not the two input emitters")
 
 
 def row(names, y):
@@ -296,7 +306,7 @@ def contacts(params):
 
 
 # rppd carries 1.2 mA per um of width
-for cell, name, ma in ((MIXER, "XRET", CURRENT["mixer_tail"]), (MIXER, "XRLP", CURRENT["mixer_load"]),
+for cell, name, ma in ((MIXER, "XRETP", CURRENT["tail_half"]), (MIXER, "XRETN", CURRENT["tail_half"]), (MIXER, "XRLP", CURRENT["mixer_load"]),
                        (TIA, "XRET", CURRENT["tia_tail"]), (TIA, "XRS", CURRENT["tia_tail"]), (TIA, "XRCA", CURRENT["tia"]),
                        (SHIFTER, "XR1P", CURRENT["first"]), (SHIFTER, "XR2P", CURRENT["second"])):
     if cell[name]["model"] == "rppd" and micron(cell[name], "w") * 1.2 < ma:
@@ -308,19 +318,22 @@ for cell, name, ma in ((SHIFTER, "XRCONE", CURRENT["cone"]), (SHIFTER, "XRCTWO",
     if cell[name]["model"] == "rsil" and contacts(cell[name]) * 0.3 < ma:
         sys.exit(f"loop.py: {name} w={cell[name]['w']} has {contacts(cell[name])} contacts a side for {ma} mA")
 
-# tail row: mixer tail, TIA tail and the TIA's reference, spaced for a tie between their sinks
-WIDTH_SINK = max(micron(MIXER["XRET"], "w"), micron(TIA["XRET"], "w")) + 0.4
-tail_source = Npn(0, Y_TAIL, emitters(MIXER, "XQT"))
-x = max(tail_source.box.right, WIDTH_SINK / 2) + 2.6 + max(npn_width(emitters(TIA, "XQT")), WIDTH_SINK) / 2
+# tail row: the mixer's two tail halves mirrored about the axis, then the TIA tail and the TIA's reference,
+# spaced for a tie between their sinks
+WIDTH_HALF = max(npn_width(emitters(MIXER, SIDES[1]["tail"])), micron(MIXER[SIDES[1]["tail_sink"]], "w") + 3.0)
+halves = {side: Npn(side * WIDTH_HALF / 2, Y_TAIL, emitters(MIXER, SIDES[side]["tail"])) for side in SIDES}
+WIDTH_SINK = micron(TIA["XRET"], "w") + 0.4
+x = max(halves[1].box.right, WIDTH_HALF) + 2.6 + max(npn_width(emitters(TIA, "XQT")), WIDTH_SINK) / 2
 tia_tail = Npn(x, Y_TAIL, emitters(TIA, "XQT"))
 x = max(tia_tail.box.right, x + WIDTH_SINK / 2) + 2.6 + npn_width(emitters(TIA, "XQR")) / 2
 reference = Npn(x, Y_TAIL, emitters(TIA, "XQR"))
 
 rail_top = Y_VEE + RAIL / 2
 tail_sinks = []
-for device, cell, ma in ((tail_source, MIXER, CURRENT["mixer_tail"]), (tia_tail, TIA, CURRENT["tia_tail"])):
-    width = micron(cell["XRET"], "w")
-    sink = Resistor(device.x - width / 2, rail_top + 0.28, cell["XRET"])
+for device, size, ma in ((halves[-1], MIXER[SIDES[-1]["tail_sink"]], CURRENT["tail_half"]),
+                         (halves[1], MIXER[SIDES[1]["tail_sink"]], CURRENT["tail_half"]), (tia_tail, TIA["XRET"], CURRENT["tia_tail"])):
+    width = micron(size, "w")
+    sink = Resistor(device.x - width / 2, rail_top + 0.28, size)
     pin = sink.ends[1]
     rect("Metal1", pin.left, pin.bottom, pin.right, pin.top + 0.9)
     y = pin.top + 0.45
@@ -334,9 +347,10 @@ for device, cell, ma in ((tail_source, MIXER, CURRENT["mixer_tail"]), (tia_tail,
 
 # bias inputs of the tails
 # short, which leaves room for the substrate tie beside the tail
-hline("Metal1", tail_source.base.left - 0.6, tail_source.base.right, tail_source.base.center().y, tail_source.base.height())
-label("Metal1", "vbn", tail_source.base.left - 0.3, tail_source.base.center().y)
-X_TIE = (tail_source.box.right + tia_tail.box.left) / 2
+base = halves[-1].base
+hline("Metal1", base.left - 0.6, halves[1].base.right, base.center().y, base.height())
+label("Metal1", "vbn", base.left - 0.3, base.center().y)
+X_TIE = (halves[1].box.right + tia_tail.box.left) / 2
 hline("Metal1", tia_tail.base.left, reference.base.right + 0.8, tia_tail.base.center().y, tia_tail.base.height())
 # the reference's whole current comes in at itia: its 0.24 um collector bar is strapped
 ITIA = width_for("Metal1", CURRENT["reference"], 0.8)
@@ -367,9 +381,19 @@ TE = tongue(series, 1, "Metal5")
 TE_CUTS = math.ceil(CURRENT["tia_tail"] / TOP_VIA_MA - 1e-6)
 # te's TopMetal1 pad on R_S reaches this far from the axis
 TE_REACH = TE.x + 0.42 * (2 * TE_CUTS - 1) / 2 + 0.42
+TIA_TAIL = width_for("TopMetal1", CURRENT["tia_tail"], 1.64)
 
-# the vcm_in bias, 9.5 um under the input row, clears R_S's top
-Y_INPUT = max(18.5, TE.y + 1.0 + 9.5)
+# under the input row, from the top: the bp and bn buses on Metal5, then XCE centred on the axis with the
+# vcm_in bias beside it. tailn meets XCE's bottom plate from both sides at JOIN_DEPTH, and the vcm_in line on
+# Metal4 passes under that join's vias.
+BP_DEPTH, BN_DEPTH = -4.0, -6.5
+CE_TOP_DEPTH = BN_DEPTH - 1.15
+JOIN_DEPTH = CE_TOP_DEPTH - 0.6
+BIAS_DEPTH = min(-9.5, JOIN_DEPTH - 0.95 - max(micron(MIXER[name], "w") for name in ("XRBP", "XRBN")) / 2)
+CE_HEIGHT = micron(MIXER["XCE"], "l") + 1.2
+TAIL_TOP = max(device.box.top for device in halves.values())
+# the vcm_in bias clears R_S's top, and XCE the tail halves
+Y_INPUT = max(18.5, TE.y + 1.0 - BIAS_DEPTH, TAIL_TOP + 0.6 + CE_HEIGHT - CE_TOP_DEPTH)
 Y_QUAD = Y_INPUT + 9.6
 # the TIA row clears the LO caps, which are centred on the quad
 Y_TIA = Y_QUAD + max(10.2, micron(MIXER["XCLOP"], "l") / 2 + 0.6 + 3.35)
@@ -383,13 +407,37 @@ pair = [emitters(MIXER, "XQ2"), emitters(MIXER, "XQ1")]
 if min(pair) < 2:
     sys.exit(f"loop.py: the input pair is drawn in halves and needs Nx of 2 or more, not {min(pair)}")
 inputs = row([("XQ2", (pair[0] + 1) // 2), ("XQ1", (pair[1] + 1) // 2), ("XQ1", pair[1] // 2), ("XQ2", pair[0] // 2)], Y_INPUT)
-rect("Metal2", inputs[0].emitter.left, inputs[0].emitter.bottom, inputs[-1].emitter.right, inputs[0].emitter.top)
 
-# tail: input pair emitters to the mixer tail's collector
-TAIL = width_for("Metal3", CURRENT["mixer_tail"])
-via(0, Y_INPUT, "Metal2", "Metal3", 6, rows_for(CURRENT["mixer_tail"], 6))
-x, y = collector_tap(tail_source, "Metal3", CURRENT["mixer_tail"], columns=6)
-vline("Metal3", 0, y - 0.3, Y_INPUT + 0.3, TAIL)
+# split tail. tailp: Q1's inner halves on one Metal2 bar, down the axis on Metal3 to QTP and on TopMetal1 to
+# XCE's top plate. tailn: each of Q2's outer halves down on Metal3 to XCE's bottom plate, the left one on to
+# QTN; the right half's current crosses the bottom plate.
+TAIL = width_for("Metal3", CURRENT["tail_half"])
+size = MIXER["XCE"]
+ce = Mim(-micron(size, "w") / 2, Y_INPUT + CE_TOP_DEPTH - 0.6 - micron(size, "l"), size)
+if MIXER["XCE"]["nets"][0] != SIDES[1]["tail_net"]:
+    sys.exit(f"loop.py: XCE's first terminal, its top plate, is drawn on {SIDES[1]['tail_net']}, not {MIXER['XCE']['nets'][0]}")
+rect("Metal2", inputs[1].emitter.left, inputs[1].emitter.bottom, inputs[2].emitter.right, inputs[1].emitter.top)
+via(0, Y_INPUT, "Metal2", "Metal5", 4, rows_for(CURRENT["tail_half"], 4))
+top_via(0, Y_INPUT, 2)
+vline("TopMetal1", 0, ce.top.top - 1.0, Y_INPUT + 0.82, 2.1)
+tail_taps = {side: collector_tap(halves[side], "Metal3", CURRENT["tail_half"], columns=4) for side in SIDES}
+x, y = tail_taps[1]
+vline("Metal3", 0, y - TAIL / 2, Y_INPUT + 0.3, TAIL)
+hline("Metal3", 0, x, y, TAIL)
+Y_JOIN = Y_INPUT + JOIN_DEPTH
+for side, device in ((-1, inputs[0]), (1, inputs[3])):
+    # outward of the base via at the device's centre
+    x_drop = device.x + side * 1.2
+    via(x_drop, Y_INPUT, "Metal2", "Metal3", 2, rows_for(CURRENT["input_half"], 2))
+    via(x_drop, Y_JOIN, "Metal3", "Metal5", 2, 2)
+    edge = ce.bottom.left if side < 0 else ce.bottom.right
+    hline("Metal5", x_drop, edge - side * 0.5, Y_JOIN, 1.0)
+    if side < 0:
+        x, y = tail_taps[side]
+        vline("Metal3", x_drop, y - TAIL / 2, Y_INPUT + 0.3, TAIL)
+        hline("Metal3", x_drop, x, y, TAIL)
+    else:
+        vline("Metal3", x_drop, Y_JOIN - 0.3, Y_INPUT + 0.3, TAIL)
 
 # quad
 quad = row([(name, emitters(MIXER, name)) for name, *_ in QUAD], Y_QUAD)
@@ -439,7 +487,7 @@ for side, net in ((-1, "outp"), (1, "outn")):
                                for (_, collector, _), device in zip(QUAD, quad) if collector == net]
 
 # input bases: bn on the outer units, bp on the inner ones, on Metal5 buses 2.5 um apart
-Y_BP, Y_BN = Y_INPUT - 4.0, Y_INPUT - 6.5
+Y_BP, Y_BN = Y_INPUT + BP_DEPTH, Y_INPUT + BN_DEPTH
 for index, device in enumerate(inputs):
     y_bus = Y_BN if index in (0, 3) else Y_BP
     rect("Metal1", device.x - 0.3, y_bus, device.x + 0.3, device.base.top)
@@ -449,7 +497,7 @@ for index, device in enumerate(inputs):
 for side, names in SIDES.items():
     size = MIXER[names["rb"]]
     length = micron(size, "l")
-    bias = Resistor(side * (X_TIE + 1.21) + (0 if side < 0 else length), Y_INPUT - 9.5, size, turned=True)
+    bias = Resistor(side * (X_TIE + 1.21) + (0 if side < 0 else length), Y_INPUT + BIAS_DEPTH, size, turned=True)
     inner, outer = (bias.ends[1], bias.ends[0]) if side < 0 else (bias.ends[0], bias.ends[1])
     via(inner.center().x, inner.center().y, "Metal1", "Metal2", 1, 2)
     x_stub = inner.center().x
@@ -480,6 +528,8 @@ for side, names in SIDES.items():
         x_plate = reach(y_cin - 0.6, y_cin + length + 0.6) + 0.5
         if y_cin - 0.6 < TE.y + 2.5 and y_cin + length + 0.6 > TE.y - 2.5:
             x_plate = max(x_plate, TE_REACH + 1.64 - 0.55)
+        # and from te's line, which rises past the caps at TE.x
+        x_plate = max(x_plate, TE.x + TIA_TAIL / 2 + 1.64 - 0.55)
     cin = Mim(-x_plate - 0.6 - width if side < 0 else x_plate + 0.6, y_cin, size)
     label("TopMetal1", names["input"], cin.top.center().x, cin.top.center().y)
     y_bus = Y_BN if side < 0 else Y_BP
@@ -669,7 +719,8 @@ via(width / 2 + 2.0, y_tia, "Metal4", "TopMetal1", 1, 1)
 OUTPUT_BOTTOM = min(output.top.bottom, y_tia - 0.82)
 rect("TopMetal1", output.top.left, OUTPUT_BOTTOM, width / 2 + 2.82, max(output.top.top, y_tia + 0.82))
 
-# TIA tail: te down the axis to R_S on TopMetal1, narrow at its 15 mA/um and far above the signal buses
+# TIA tail: te from the axis across to R_S's column and down to R_S on TopMetal1, narrow at its 15 mA/um and
+# far above the signal buses; the axis under the input row is XCE's
 for side in SIDES:
     emitter_tap(SIDES[side]["amplifier"], "Metal3", CURRENT["tia"], 4)
 hline("Metal3", SIDES[-1]["amplifier"].x, SIDES[1]["amplifier"].x, Y_TIA, TIA_BRANCH)
@@ -678,9 +729,8 @@ vline("Metal3", 0, y_te, Y_TIA, width_for("Metal3", CURRENT["tia_tail"]))
 via(0, y_te, "Metal3", "Metal5", 4, rows_for(CURRENT["tia_tail"], 4))
 for x, y in ((0, y_te), (TE.x, TE.y)):
     top_via(x, y, TE_CUTS)
-TIA_TAIL = width_for("TopMetal1", CURRENT["tia_tail"], 1.64)
-vline("TopMetal1", 0, TE.y - TIA_TAIL / 2, y_te, TIA_TAIL)
-hline("TopMetal1", 0, TE.x, TE.y, TIA_TAIL)
+vline("TopMetal1", TE.x, TE.y - TIA_TAIL / 2, y_te + TIA_TAIL / 2, TIA_TAIL)
+hline("TopMetal1", 0, TE.x, y_te, TIA_TAIL)
 
 # shifter's diode and collector resistors under the vcc rail, R_CONE's cone end and R_CTWO's dc end at the diode
 diode = Npn(X_DIODE, Y_TOP, emitters(SHIFTER, "XQD"))
@@ -743,7 +793,8 @@ for side, names in SIDES.items():
     for device in (names["amplifier"], names["first"], names["second"]):
         x = device.x + side * (device.box.width() / 2 + 0.9)
         ties.append([(x, Y_TIA - 2.0), (x, Y_FINGER)])
-for x in (tail_source.box.left - 0.9, (tail_sinks[0].right + tail_sinks[1].left) / 2, (tail_sinks[1].right + reference.box.left) / 2):
+x_beside = (tail_sinks[1].right + tail_sinks[2].left) / 2
+for x in (-x_beside, 0, x_beside, (tail_sinks[2].right + reference.box.left) / 2):
     ties.append([(x, Y_VEE + RAIL / 2 + 1.4), (x, Y_VEE)])
 ties.append([(diode.box.left - 0.9, Y_TOP + 2.0), (diode.box.left - 0.9, Y_VEE_TOP)])
 for points in ties:

@@ -1,13 +1,13 @@
 * levels: DC operating point of the macro, for the level tables
 
-* The loop's inner nodes and devices are named as in its flat extraction (xmixer_tail for
-* xmixer.tail, xmixer_xqt for xmixer.xqt).
+* The loop's inner nodes and devices are named as in its flat extraction (xmixer_tailp for
+* xmixer.tailp, xmixer_xqtp for xmixer.xqtp).
 
 .include fixture.spice
 
 .control
 op
-let input_pair_emitter = v(xdut.xloop.xmixer_tail)
+let input_pair_emitter = v(xdut.xloop.xmixer_tailp)
 let quad_emitter = v(xdut.xloop.xmixer_ea)
 let quad_base = v(xdut.xloop.xmixer_qp)
 let tia_base = v(xdut.xloop.mixp)
@@ -21,7 +21,7 @@ let vcm_in = v(xdut.vcm_in)
 let vcm_lo = v(xdut.vcm_lo)
 let vbn = v(xdut.vbn)
 let iref_port = v(iref)
-let mixer_tail_ma = 1e3 * @q.xdut.xloop.xmixer_xqt.qnpn13g2[ic]
+let mixer_tail_ma = 1e3 * (@q.xdut.xloop.xmixer_xqtp.qnpn13g2[ic] + @q.xdut.xloop.xmixer_xqtn.qnpn13g2[ic])
 let tia_tail_ma = 1e3 * @q.xdut.xloop.xtia_xqt.qnpn13g2[ic]
 let first_follower_ma = 1e3 * @q.xdut.xloop.xshifter_xq1p.qnpn13g2[ic]
 let second_follower_ma = 1e3 * @q.xdut.xloop.xshifter_xq2p.qnpn13g2[ic]

@@ -322,3 +322,49 @@ sigma already self-oscillates.
        the pair into unit instances was tried and not kept (design notes); the split tail
        takes the pair's draw out of the DC currents instead.
      - ``make contributions``; ``input_offset_sigma`` (20 samples, every corner)
+
+The split tail, before it was built, went to a reviewer that was given only the specification
+and the plan of the change. It built its own reduced model from the kit (input stage and quad,
+an ideal LO, no TIA), so its figures are that model's, not this circuit's. It found the pair's
+gain at fin, 3 fout and 2 fin within 1 to 2 % of the single tail's, each half still steering
+fully at 600 mVpp, no new VCE or tail VBC stress, and a kick of the emitter cap's network that
+decays. Its cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The plan put the split tail's DC imbalance at about 2 % of each half, one sigma. The
+       kit's area draw also scales the tail device's emitter resistance, and there are two
+       devices, so the reviewer's 300 samples gave 4.3 % at slow_hot.
+     - minor
+     - The imbalance is measured, not estimated: 20 samples at every corner print its sigma,
+       and the forced tail row takes its three sigma from there.
+     - ``input_offset_sigma``; ``min_input_56g_tail_offset``
+   * - T2
+     - A tail row that forces one tail base by three sigma of one device's draw reaches only
+       about 40 % of the samples' three-sigma imbalance.
+     - serious (coverage)
+     - The tail's force is set by secant steps on operating points until the printed offset,
+       VT ln(I1/I2), reads three times the bound of ``input_offset_sigma``.
+     - ``min_input_56g_tail_offset``; pytest cases of the calibration
+   * - T3
+     - At 600 mVpp, slow_cold and 3.135 V the input pair's base-collector junction reaches
+       0.32 V forward in the reviewer's model (0.22 V at 200 mVpp), over the design's own
+       0.3 V bound; the single tail does the same.
+     - minor
+     - Not a row of the specification, which holds VBC nowhere; recorded by a design-time run
+       of ``stress`` at slow_cold and 600 mVpp.
+     - design report, Safe operation
+   * - T4
+     - A ratio of 1.99 to 2.01 over 5 ns passes an output that runs free 0.3 % off fin/2, and a
+       beat closer than the window's resolution shows no tone.
+     - minor
+     - The 600 mVpp runs also carry ``lock_600mv``, the same ratio held to 2 within 0.001.
+     - ``lock_600mv``

@@ -1,9 +1,13 @@
 * loop divide: the drawn loop with the macro's bias and buffer, driver and next-stage load
 
-.include ../build/cells/bias.spice
-.include ../build/cells/buffer.spice
-.include fixture.spice
-.include seed.spice
+.include "{header}"
+.include "{netlist}"
+.include "{benches}/../build/cells/bias.spice"
+.include "{benches}/../build/cells/buffer.spice"
+.include "{benches}/fixture.spice"
+.param fin={fin} vin_pp={vin_pp}
+.include "{operating}"
+.include "{benches}/seed.spice"
 
 .tran 0.25p 1.7n
 

@@ -3,8 +3,9 @@
 .include "{header}"
 .include "{netlist}"
 .include "{benches}/fixture.spice"
-.include "{benches}/seed.spice"
 .param fin={fin} vin_pp={vin_pp}
+.include "{operating}"
+.include "{benches}/seed.spice"
 
 * circuit temperature for the thermal voltage
 btemperature temperature 0 v = temper
@@ -13,12 +14,15 @@ rtemperature temperature 0 1meg
 .tran 0.25p 1.7n
 
 .control
-op
+* at the operating point
 let thermal_voltage = 8.617333e-5 * (v(temperature) + 273.15)
 let current_one = @q.xdut.xloop.xmixer_xq1.qnpn13g2[ic]
 let current_two = @q.xdut.xloop.xmixer_xq2.qnpn13g2[ic]
 let input_offset = thermal_voltage * ln(current_one / current_two)
 print input_offset
+.endc
+
+.control
 run
 set wr_singlescale
 set wr_vecnames

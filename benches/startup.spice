@@ -1,7 +1,11 @@
 * startup: output cycles from input turn-on to 90% of final swing
 
-.include fixture.spice
-.include seed.spice
+.include "{header}"
+.include "{netlist}"
+.include "{benches}/fixture.spice"
+.param fin={fin} vin_pp={vin_pp}
+.include "{operating}"
+.include "{benches}/seed.spice"
 
 .tran 0.25p 3n
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from espmiller.measure import MeasurementError
 from espmiller.netlist import Netlist, instances, node_name, splice
+from espmiller.operating import OPERATING
 from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
 from espmiller.sensitivity import fill, search
@@ -73,7 +74,11 @@ def force_offset(netlist, place, paths, offset_v):
 def forced_netlist(template, folder, header, netlist_path, fin, offset_v):
     """The edited netlist's text, and where the offset went, for the one place that the bench instantiates."""
     deck = Path(folder) / HIERARCHY_DECK
-    deck.write_text(fill(Path(template).read_text(), header, netlist_path, fin, 0.0, Path(template).resolve().parent))
+    # read for its hierarchy only, so its operating point stays empty
+    operating = Path(folder) / OPERATING
+    operating.write_text("* read for the hierarchy\n")
+    deck.write_text(fill(Path(template).read_text(), header, netlist_path, fin, 0.0, Path(template).resolve().parent,
+                         operating))
     text = Path(netlist_path).read_text(errors="replace")
     hierarchy = Netlist(splice(deck))
 

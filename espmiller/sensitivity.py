@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from espmiller.measure import MeasurementError, NoOutput, pin_swing_mvpp, ratio, run_ngspice, swing_mvpp
+from espmiller.operating import FIRST_LOG, OPERATING, prepare, split
 from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_file, input_frequency, output,
                             signoff_folder, spice_number)
 from espmiller.search import SearchError, bisect, passes
@@ -16,15 +17,19 @@ DECK = "deck.sp"
 OFFSET = re.compile(r"^\s*input_offset\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
-def fill(template, header, netlist, fin, vin_mvpp, benches=None):
+def fill(template, header, netlist, fin, vin_mvpp, benches=None, operating=None):
     """One step's deck: {header} and {netlist} take the files' paths (for .include), {fin} Hz, {vin_pp} V,
-    and {benches} the template's own folder."""
+    {benches} the template's own folder and {operating} the step's first operating point."""
     missing = [name for name in PLACEHOLDERS if name not in template]
     if missing:
         raise MeasurementError(f"the deck template lacks {', '.join(missing)}")
     values = {"{header}": str(header), "{netlist}": str(netlist), "{fin}": f"{fin:.9g}", "{vin_pp}": f"{vin_mvpp / 1e3:.9g}"}
     if benches is not None:
         values["{benches}"] = str(benches)
+    if "{operating}" in template:
+        if operating is None:
+            raise MeasurementError("the deck template includes {operating}, and no file was given for it")
+        values["{operating}"] = str(operating)
     for name, value in values.items():
         template = template.replace(name, value)
     return template
@@ -54,8 +59,14 @@ class Steps:
         self.count += 1
         place = self.folder / f"step{self.count}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / DECK).write_text(fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches))
-
+        deck = fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches, place / OPERATING)
+        # a template that includes {operating} starts from the first operating point (design report, Benches)
+        if "{operating}" in self.template:
+            deck, measures = split(deck)
+            (place / DECK).write_text(deck)
+            prepare(place, DECK, measures)
+        else:
+            (place / DECK).write_text(deck)
         run_ngspice(place, DECK, LOG_FILE)
 
         table = read_table(place / WAVE_FILE)
@@ -85,7 +96,9 @@ def search(template, folder, header, netlist, fin):
     """The bisection over one deck template, and the input offset that its first step printed."""
     steps = Steps(Path(template).read_text(), folder, header, netlist, fin, Path(template).resolve().parent)
     result = bisect(steps)
-    return result, input_offset(Path(folder) / "step1" / LOG_FILE)
+    # printed at the first operating point where the deck has one
+    first = Path(folder) / "step1"
+    return result, input_offset(first / FIRST_LOG if (first / FIRST_LOG).is_file() else first / LOG_FILE)
 
 
 def main(argv=None):

@@ -47,11 +47,11 @@ def errors(points):
 
 
 def read_figures(folder, said, corner, settings, names):
-    """One deck run's figures from its post log, checked against what signoff printed for it."""
+    """One run's figures from its command log, checked against what signoff printed for it."""
     where = point_name(corner, settings)
     if said is None:
         raise MeasurementError(f"{where}: signoff printed nothing for this run")
-    log = Path(folder) / run_folder(corner, settings) / "post.log"
+    log = Path(folder) / run_folder(corner, settings) / "command.log"
     if not log.is_file():
         raise MeasurementError(f"{where}: {log}: no such file; signoff printed {said!r}")
     try:

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from espmiller import operating
 from espmiller.measure import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 def released(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = (ROOT / "tests" / "cases" / "seed_loop.spice").read_text().replace("{benches}", str(ROOT / "benches"))
-    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / "deck.sp").write_text(deck.replace("{operating}", str(tmp_path / operating.OPERATING)))
+    operating.prepare(tmp_path)
     text = run_ngspice(tmp_path, "deck.sp", "run.log")
     values = dict(re.findall(r"^(released|common) = (\S+)", text, re.MULTILINE))
     assert set(values) == {"released", "common"}, text

@@ -30,7 +30,7 @@ def test_point_names_as_signoff_writes_them():
 def post_log(tmp_path, cases, corner, chosen, case="post_divide.log"):
     folder = tmp_path / sweep.run_folder(corner, chosen)
     folder.mkdir(parents=True)
-    (folder / "post.log").write_text((cases / case).read_text())
+    (folder / "command.log").write_text((cases / case).read_text())
 
 
 def test_read_figures(tmp_path, cases):
@@ -82,7 +82,7 @@ def fake_run(folder, cases, flat=(), no_top=()):
             place = folder / "divide" / "spec" / "divide" / sweep.run_folder("tt", chosen)
             place.mkdir(parents=True)
             failing = (degrees, supply) in flat
-            (place / "post.log").write_text((cases / ("post_divide_flat.log" if failing else "post_divide.log")).read_text())
+            (place / "command.log").write_text((cases / ("post_divide_flat.log" if failing else "post_divide.log")).read_text())
             outputs["divide"] += f"divide {sweep.point_name('tt', chosen)}: {FLAT if failing else DIVIDED}\n"
 
             chosen = temperature.settings(degrees, supply, divide=False)

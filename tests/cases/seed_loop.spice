@@ -19,6 +19,7 @@ xloop vcc loop
 vcc vcc 0 {vdd}
 xdut vcc dut
 
+.include "{operating}"
 .include {benches}/seed.spice
 
 .tran 1p 50p

@@ -1,10 +1,11 @@
 * CML driver with a 100 ohm differential source
 
-* Two pairs share the 50 ohm loads with crossed collectors. Their tails split a fixed 5 mA,
-* so the open-circuit swing is (ione - itwo) x 100 ohm = vin_pp while every device keeps its
-* current and speed, and the crossed pair cancels the base-collector feed-through.
+* Two pairs share the 50 ohm loads with crossed collectors, so the open-circuit swing is
+* (ione - itwo) x 100 ohm = vin_pp and the crossed pair cancels the base-collector feed-through.
+* The tails split 5 mA up to 300 mVpp; above, the total grows so that itwo keeps 1 mA.
 .subckt driver outp outn vdrv vee vin_pp=0.2 fin=56g
-.param itotal=5m
+.param iminimum=1m
+.param itotal={max(5m, vin_pp/100 + 2*iminimum)}
 .param ione={(itotal + vin_pp/100)/2}
 .param itwo={(itotal - vin_pp/100)/2}
 

@@ -169,6 +169,73 @@ def feedthrough_dbc(time, differential, fin, cycles=10):
     return float(20 * np.log10(full / half))
 
 
+def _blackman_harris(points):
+    """Four-term Blackman-Harris window: -92 dB sidelobes, main lobe within SPUR_LOBE_BINS bins of a tone."""
+    phase = 2 * np.pi * np.arange(points) / points
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+
+
+SPUR_LOBE_BINS = 4
+SPUR_GUARD_BINS = 1
+SPUR_PADDING = 8
+SPUR_HIGHEST = 4  # in units of fin
+SPUR_MIN_CYCLES = 20
+
+
+def spur_dbc(time, differential, fout, window):
+    """The largest tone of the output that is no odd harmonic of fout, against the tone at fout, in dB, over the
+    last whole output periods within window seconds; and the resolution (1 / that span) in Hz.
+
+    Even harmonics of fout are multiples of fin, so the input's feed-through and the output's own even harmonics
+    count as spurs, fin among them. DC is no tone. The search runs from DC to SPUR_HIGHEST fin, on a uniform
+    resampling of the record with a Blackman-Harris window and zero-padding against scalloping; each odd harmonic
+    and DC keep SPUR_LOBE_BINS + SPUR_GUARD_BINS bins to themselves."""
+    time, differential = _series(time, differential, "output")
+    fout = _positive(fout, "fout")
+    window = _positive(window, "window")
+    cycles = int(np.floor(window * fout * (1 + 1e-9)))
+    if cycles < SPUR_MIN_CYCLES:
+        raise MeasurementError(f"{cycles} output periods in {window:.3g} s, {SPUR_MIN_CYCLES} needed")
+    start = _last_periods(time, fout, cycles)
+    pin_swing_mvpp(time, differential, start, time[-1])  # raises where flat
+    span = time[-1] - start
+
+    # uniform steps no longer than the record's largest one inside the window
+    inside = time >= start
+    largest = np.diff(time[inside]).max() if np.count_nonzero(inside) > 1 else span
+    highest = SPUR_HIGHEST * 2 * fout
+    if largest > 1 / (4 * highest):
+        raise MeasurementError(f"a step of {largest:.3g} s is too coarse for tones up to {highest:.4g} Hz")
+    points = int(np.ceil(span / largest))
+    uniform = start + span * np.arange(points) / points
+    samples = np.interp(uniform, time, differential)
+    samples = samples - samples.mean()
+
+    size = SPUR_PADDING * points
+    spectrum = np.abs(np.fft.rfft(samples * _blackman_harris(points), size))
+    frequency = np.fft.rfftfreq(size, span / points)
+    resolution = 1 / span
+
+    near_fout = np.abs(frequency - fout) <= 0.5 * resolution
+    fundamental = spectrum[near_fout].max()
+    # a sine of amplitude a peaks at a N 0.35875 / 2 under this window
+    tone_mvpp = 4e3 * fundamental / (0.35875 * points)
+    if tone_mvpp < FLAT_MV:
+        raise NoOutput(f"no tone at fout: {tone_mvpp:.3g} mVpp")
+
+    kept = (SPUR_LOBE_BINS + SPUR_GUARD_BINS) * resolution
+    own = np.abs(frequency) <= kept
+    for harmonic in range(1, int(highest / fout) + 2, 2):
+        own |= np.abs(frequency - harmonic * fout) <= kept
+    searched = (frequency <= highest) & ~own
+    if not searched.any():
+        raise MeasurementError("no frequency left to search for spurs")
+    spur = spectrum[searched].max()
+    if spur == 0:
+        return -math.inf, resolution
+    return float(20 * np.log10(spur / fundamental)), resolution
+
+
 def rising_crossings(time, differential, fin):
     """Rising zero crossings, linearly interpolated, with hysteresis against ripple at fin."""
     time, differential = _series(time, differential, "output")

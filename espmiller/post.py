@@ -6,8 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from espmiller.measure import (MeasurementError, NoOutput, average, check_log, cycles_to_90pct, duty_cycle_pct,
-                               feedthrough_dbc, pin_swing_mvpp, ratio, swing_mvpp)
+                               feedthrough_dbc, pin_swing_mvpp, ratio, spur_dbc, swing_mvpp)
 from espmiller.waveform import column, read_table
 
 # wrdata columns
@@ -25,6 +27,8 @@ LOG_FILE = "run.log"
 TURN_ON = 10e-12
 RATIO_CYCLES = 16
 WINDOW_CYCLES = 10
+# settled part of divide_long, after its start-up
+SETTLED_WINDOW = 3e-9
 # A source that feeds the macro may read this far positive from rounding.
 CURRENT_TOLERANCE = 1e-9
 
@@ -129,6 +133,29 @@ def divide_figures(table, fin, source=WAVE_FILE):
     return figures
 
 
+def long_figures(table, fin, source=WAVE_FILE):
+    """ratio, swing, spurs and the pins' swing over the settled part of a long run."""
+    time, differential = output(table, source)
+    fout = fin / 2
+    cycles = int(np.floor(SETTLED_WINDOW * fout))
+    if time[-1] - time[0] < 1.5 * SETTLED_WINDOW:
+        raise MeasurementError(f"{time[-1] - time[0]:.3g} s of record leaves no start-up before the last "
+                               f"{SETTLED_WINDOW:.3g} s")
+    figures = {
+        "ratio": undivided(ratio, time, differential, fin, cycles),
+        "swing_mvpp": undivided(swing_mvpp, time, differential, fout, cycles),
+    }
+    try:
+        figures["spur_dbc"], resolution = spur_dbc(time, differential, fout, SETTLED_WINDOW)
+        print(f"# spur_dbc resolution {resolution / 1e6:.0f} MHz", flush=True)
+    except NoOutput as error:
+        print(f"# no output: {error}")
+        figures["spur_dbc"] = math.nan
+    pins = column(table, INP, source) - column(table, INN, source)
+    figures["vin_pin_mvpp"] = pin_swing_mvpp(time, pins, time[-1] - SETTLED_WINDOW, time[-1])
+    return figures
+
+
 def startup_figures(table, fin, source=WAVE_FILE):
     time, differential = output(table, source)
     return {"cycles_to_90pct": undivided(cycles_to_90pct, time, differential, fin / 2, TURN_ON)}
@@ -136,9 +163,9 @@ def startup_figures(table, fin, source=WAVE_FILE):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"divide": divide_figures, "startup": startup_figures, "log": None}
+    benches = {"divide": divide_figures, "divide_long": long_figures, "startup": startup_figures, "log": None}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m espmiller.post divide|startup|log", file=sys.stderr)
+        print("usage: python3 -m espmiller.post divide|divide_long|startup|log", file=sys.stderr)
         return 1
 
     # log: the deck prints its own figures, and only its operating point is checked here

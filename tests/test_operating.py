@@ -104,7 +104,7 @@ def test_fill_needs_every_placeholder():
 
 def test_every_transient_template_starts_from_the_first_operating_point():
     benches = Path(__file__).resolve().parents[1] / "benches"
-    for name in ("divide", "startup", "stress", "sensitivity", "loop_divide"):
+    for name in ("divide", "divide_long", "startup", "stress", "sensitivity", "loop_divide"):
         text = (benches / f"{name}.spice").read_text()
         assert '.include "{operating}"' in text, name
         assert text.index('.include "{operating}"') < text.index("seed.spice"), name

@@ -1,11 +1,8 @@
 """Transient decks run from an operating point whose device temperatures are held.
 
-ngspice's Newton solve from its initial junction guess takes wild steps on these circuits, and with the kit's
-self-heating npn13G2 they drive a device's thermal node to NaN. ngspice zeroes only the first such NaN in a
-process, so a later operating point of the same run that draws one fails on singular matrices. The first
-operating point here holds every thermal node with a source, first at no rise and then at the rise that its
-device's power gives, until the two agree; the deck's transient then holds the same rises by .ic, so no
-operating point ever has a free thermal node."""
+ngspice's Newton steps from its initial guess drive a self-heating npn13G2's thermal node to NaN, and ngspice
+zeroes only the first such NaN in a process: a later operating point of the same run that draws one fails on
+singular matrices (design notes, Self-heating NaN, traced)."""
 
 import math
 import os

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from espmiller.measure import MeasurementError, NoOutput, pin_swing_mvpp, ratio, run_ngspice, swing_mvpp
+from espmiller.operating import FIRST_LOG, OPERATING, prepare, split
 from espmiller.pair import collector_currents
 from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_file, input_frequency, output,
                             signoff_folder, spice_number)
@@ -17,19 +18,24 @@ PLACEHOLDERS = ("{header}", "{netlist}", "{fin}", "{vin_pp}")
 PAIR_PLACEHOLDERS = ("{current_one}", "{current_two}")
 DECK = "deck.sp"
 HIERARCHY_DECK = "hierarchy.sp"
+HIERARCHY_OPERATING = "hierarchy_operating.spice"
 OFFSET = re.compile(r"^\s*input_offset\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
-def fill(template, header, netlist, fin, vin_mvpp, benches=None, currents=None):
+def fill(template, header, netlist, fin, vin_mvpp, benches=None, operating=None, currents=None):
     """One step's deck: {header} and {netlist} take the files' paths (for .include), {fin} Hz, {vin_pp} V,
-    {benches} the template's own folder, and {current_one} and {current_two} the input pair's collector
-    currents."""
+    {benches} the template's own folder, {operating} the step's first operating point, and {current_one}
+    and {current_two} the input pair's collector currents."""
     missing = [name for name in PLACEHOLDERS if name not in template]
     if missing:
         raise MeasurementError(f"the deck template lacks {', '.join(missing)}")
     values = {"{header}": str(header), "{netlist}": str(netlist), "{fin}": f"{fin:.9g}", "{vin_pp}": f"{vin_mvpp / 1e3:.9g}"}
     if benches is not None:
         values["{benches}"] = str(benches)
+    if "{operating}" in template:
+        if operating is None:
+            raise MeasurementError("the deck template includes {operating}, and no file was given for it")
+        values["{operating}"] = str(operating)
     if currents is not None:
         values.update(zip(PAIR_PLACEHOLDERS, currents))
     for name, value in values.items():
@@ -62,9 +68,15 @@ class Steps:
         self.count += 1
         place = self.folder / f"step{self.count}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / DECK).write_text(fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches,
-                                             self.currents))
-
+        deck = fill(self.template, self.header, self.netlist, self.fin, vin_mvpp, self.benches, place / OPERATING,
+                    self.currents)
+        # a template that includes {operating} starts from the first operating point (design report, Benches)
+        if "{operating}" in self.template:
+            deck, measures = split(deck)
+            (place / DECK).write_text(deck)
+            prepare(place, DECK, measures)
+        else:
+            (place / DECK).write_text(deck)
         run_ngspice(place, DECK, LOG_FILE)
 
         table = read_table(place / WAVE_FILE)
@@ -95,7 +107,10 @@ def pair_currents(text, folder, header, netlist, fin, benches):
     if not any(name in text for name in PAIR_PLACEHOLDERS):
         return None
     deck = Path(folder) / HIERARCHY_DECK
-    deck.write_text(fill(text, header, netlist, fin, 0.0, benches, ("0", "0")))
+    # the hierarchy only: an empty file stands in for the first operating point
+    operating = Path(folder) / HIERARCHY_OPERATING
+    operating.write_text("* no operating point\n")
+    deck.write_text(fill(text, header, netlist, fin, 0.0, benches, operating, ("0", "0")))
     return collector_currents(Path(netlist).read_text(errors="replace"), deck)
 
 
@@ -105,7 +120,9 @@ def search(template, folder, header, netlist, fin):
     currents = pair_currents(text, folder, header, netlist, fin, benches)
     steps = Steps(text, folder, header, netlist, fin, benches, currents)
     result = bisect(steps)
-    return result, input_offset(Path(folder) / "step1" / LOG_FILE)
+    # printed at the first operating point where the deck has one
+    first = Path(folder) / "step1"
+    return result, input_offset(first / FIRST_LOG if (first / FIRST_LOG).is_file() else first / LOG_FILE)
 
 
 def operating_offset(template, folder, header, netlist, fin):
@@ -114,9 +131,12 @@ def operating_offset(template, folder, header, netlist, fin):
     currents = pair_currents(text, folder, header, netlist, fin, benches)
     if currents is None:
         raise MeasurementError(f"{template} does not print the input pair's currents")
-    (Path(folder) / DECK).write_text(fill(text, header, netlist, fin, 0.0, benches, currents))
-    run_ngspice(folder, DECK, LOG_FILE)
-    offset = input_offset(Path(folder) / LOG_FILE)
+    deck, measures = split(fill(text, header, netlist, fin, 0.0, benches, Path(folder) / OPERATING, currents))
+    if not measures:
+        raise MeasurementError(f"{template} has no control section at the operating point")
+    (Path(folder) / DECK).write_text(deck)
+    prepare(folder, DECK, measures)
+    offset = input_offset(Path(folder) / FIRST_LOG)
     if offset is None:
         raise MeasurementError("the deck printed no input_offset")
     return offset

@@ -24,7 +24,7 @@ NODES = "nodes.txt"
 OPERATING = "operating.spice"
 PLACEHOLDERS = ("{header}", "{netlist}", "{benches}", "{operating}", "{fin}", "{vin_pp}")
 
-ITERATIONS = 4
+ITERATIONS = 6
 # K; the rise that a device's power gives against the one held, after the last iteration
 RESIDUAL_K = 0.1
 MODEL = "npn13g2_nx_vbic"

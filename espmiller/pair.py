@@ -33,8 +33,14 @@ def input_base(subcircuit, port):
 
 
 def on_base(subcircuit, net):
+    """The npn13G2 whose base is on net, or behind a voltage source from net (a forced offset's)."""
+    nets = {net.lower()}
+    for element in subcircuit.elements:
+        ends = {node.lower() for node in element.nodes[:2]}
+        if element.kind == "v" and net.lower() in ends:
+            nets |= ends
     found = [element for element in subcircuit.elements
-             if element.model == NPN and element.nodes[1].lower() == net.lower()]
+             if element.model == NPN and element.nodes[1].lower() in nets]
     if not found:
         raise MeasurementError(f"subckt {subcircuit.name}: no npn13G2 has its base on {net}")
     return found

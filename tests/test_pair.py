@@ -37,3 +37,14 @@ def test_input_without_devices_fails(tmp_path, cases):
     deck.write_text(BENCH.replace("{netlist}", str(tmp_path / "cells.spice")))
     with pytest.raises(MeasurementError, match="no npn13G2 has its base on xmixer_bn"):
         pair.collector_currents(netlist, deck)
+
+
+def test_units_behind_a_forced_source(tmp_path, cases):
+    netlist = (cases / "pair_units.spice").read_text().replace(
+        "Xmixer_XQ1A xmixer_ea xmixer_bp ", "Xmixer_XQ1A xmixer_ea forced_base1 ").replace(
+        ".ends", "vforced_base1 forced_base1 xmixer_bp dc 0.004\n.ends")
+    (tmp_path / "cells.spice").write_text(netlist)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(BENCH.replace("{netlist}", str(tmp_path / "cells.spice")))
+    one, _ = pair.collector_currents(netlist, deck)
+    assert one == "@q.xdut.xmixer_xq1a.qnpn13g2[ic] + @q.xdut.xmixer_xq1b.qnpn13g2[ic]"

@@ -1,5 +1,5 @@
-"""Return of the divider's loop opened at the quad bases, with the input pair's offset forced in sigmas of the
-kit's draw (SIGNOFF_SIGMAS). With the pair steered the quad passes its LO straight through."""
+"""Return of the divider's loop opened at the quad bases, with the input pair's offset, or its tail's, forced in
+sigmas of the kit's draw (SIGNOFF_SIGMAS). With the pair steered the quad passes its LO straight through."""
 
 import math
 import os
@@ -11,7 +11,7 @@ import numpy as np
 from espmiller.contributions import base_sigma_v, force_base
 from espmiller.measure import MeasurementError, run_ngspice
 from espmiller.netlist import Netlist, node_name
-from espmiller.pair import PLACES, input_base, on_base
+from espmiller.pair import PLACES, input_base, on_base, tail_side
 from espmiller.post import input_file, signoff_folder
 from espmiller.probes import DECK, LOG_FILE, fill, place_in_deck
 from espmiller.waveform import column, read_table
@@ -39,10 +39,10 @@ def open_loop(netlist, place):
     return sides
 
 
-def force_input(netlist, place, celsius, sigmas):
-    """The input pair's first side raised by sigmas of the pair's drawn offset; the volts applied."""
+def force_input(netlist, place, celsius, sigmas, tail=False):
+    """The input pair's first side, or the tail under it, raised by sigmas of the kit's draw; the volts applied."""
     subcircuit = netlist.subcircuits[place.subcircuit]
-    devices = on_base(subcircuit, input_base(subcircuit, place.inputs[0]))
+    devices = tail_side(subcircuit, place) if tail else on_base(subcircuit, input_base(subcircuit, place.inputs[0]))
     volts = sigmas * base_sigma_v(len(devices), celsius)
     if volts:
         force_base(netlist, [element.name for element in devices], volts, within=place.subcircuit)
@@ -107,13 +107,18 @@ def main(argv=None):
         temperature, sigmas = os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_SIGMAS")
         if temperature is None or sigmas is None:
             raise MeasurementError("SIGNOFF_TEMP and SIGNOFF_SIGMAS must be set")
+        # the tail under the first side where SIGNOFF_TAIL is 1, else the pair's bases
+        tail = os.environ.get("SIGNOFF_TAIL", "0")
+        if tail not in ("0", "1", "0.0", "1.0"):
+            raise MeasurementError(f"SIGNOFF_TAIL = {tail}: 0 or 1")
+        tail = float(tail) == 1
         folder = signoff_folder()
         header, netlist_path = input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST")
 
         place, netlist, path, ports = choose(netlist_path.read_text(errors="replace"), template, folder, header,
                                              netlist_path, benches)
         sides = open_loop(netlist, place)
-        volts = force_input(netlist, place, float(temperature), float(sigmas))
+        volts = force_input(netlist, place, float(temperature), float(sigmas), tail=tail)
         copy = folder / NETLIST_COPY
         copy.write_text(netlist.text())
 
@@ -132,7 +137,7 @@ def main(argv=None):
         print(f"mode: {error}", file=sys.stderr)
         return 1
 
-    print(f"# input pair forced {1e3 * volts:+.4g} mV in {path}")
+    print(f"# {'tail under the first side' if tail else 'input pair'} forced {1e3 * volts:+.4g} mV in {path}")
     print(f"input_offset_forced_mv = {1e3 * volts:.6g}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

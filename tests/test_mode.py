@@ -64,3 +64,13 @@ def test_loop_without_input_cap_fails(cases):
     netlist = Netlist(text)
     with pytest.raises(MeasurementError, match="0 cap_cmim on inp"):
         mode.force_input(netlist, mode.PLACES[1], 27.0, 1.0)
+
+
+def test_tail_forced_under_the_first_side(cases):
+    netlist = Netlist((cases / "split_tail.spice").read_text())
+    place = mode.PLACES[1]
+    volts = mode.force_input(netlist, place, 100.0, 3.0, tail=True)
+    assert volts == pytest.approx(3 * 4.547e-3, rel=1e-3)
+    lines = netlist.text().splitlines()
+    assert "Xmixer_XQTP xmixer_tailp forced_base1 xmixer_tep vee npn13g2 nx=2" in lines
+    assert "Xmixer_XQ1 xmixer_ea xmixer_bp xmixer_tailp vee npn13g2 nx=4" in lines

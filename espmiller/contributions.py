@@ -14,7 +14,7 @@ from espmiller.netlist import Netlist
 from espmiller.pair import PLACES, input_sides, tail_side
 from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
-from espmiller.sensitivity import operating_offset, search
+from espmiller.sensitivity import operating_offset, report, search
 
 NETLIST_COPY = "forced.spice"
 RESISTORS = ("rppd", "rsil")
@@ -240,9 +240,7 @@ def main(argv=None):
         print(f"contributions: {error}", file=sys.stderr)
         return 1
 
-    print(f"min_input_mvpp = {result.min_input_mvpp:.6g}")
-    if offset is not None:
-        print(f"input_offset_mv = {1e3 * offset:.6g}")
+    report(result, offset)
     return 0
 
 

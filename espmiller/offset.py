@@ -10,7 +10,7 @@ from espmiller.netlist import Netlist, instances, node_name, splice
 from espmiller.operating import OPERATING
 from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
-from espmiller.sensitivity import fill, search
+from espmiller.sensitivity import fill, report, search
 
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
@@ -121,8 +121,7 @@ def main(argv=None):
         return 1
 
     print(f"forced_offset_mv = {arguments.offset_mv:.6g}")
-    print(f"min_input_mvpp = {result.min_input_mvpp:.6g}")
-    print(f"input_offset_mv = {1e3 * offset:.6g}")
+    report(result, offset)
     return 0
 
 

@@ -125,6 +125,13 @@ def search(template, folder, header, netlist, fin):
     return result, input_offset(first / FIRST_LOG if (first / FIRST_LOG).is_file() else first / LOG_FILE)
 
 
+def report(result, offset):
+    """A search's figures; a deck that prints no input_offset gets no input_offset_mv line."""
+    print(f"min_input_mvpp = {result.min_input_mvpp:.6g}")
+    if offset is not None:
+        print(f"input_offset_mv = {1e3 * offset:.6g}")
+
+
 def operating_offset(template, folder, header, netlist, fin):
     """The input offset that one run of the template prints at its operating point."""
     text, benches = Path(template).read_text(), Path(template).resolve().parent
@@ -164,10 +171,7 @@ def main(argv=None):
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1
 
-    print(f"min_input_mvpp = {result.min_input_mvpp:.6g}")
-    # A deck that prints no input_offset gets no input_offset_mv line.
-    if offset is not None:
-        print(f"input_offset_mv = {1e3 * offset:.6g}")
+    report(result, offset)
     return 0
 
 

@@ -14,15 +14,18 @@ slow_hot slipped lock at 200 mVpp.} -497.5 -122.5 0 0 0.2 0.2 {}
 T {Nx=4, 1.3 mA each} -237.5 67.5 0 0 0.2 0.2 {}
 T {315 fF, RF coupling} -655 55 0 1 0.2 0.2 {}
 T {0.24 GHz corner with CINP} -497.5 97.5 0 0 0.2 0.2 {}
-T {half the tail, sets each side's DC
-current: 1.25 mA at 27 C, rising with
-QREF's rsil: +23% at 100 C} -207.5 142.5 0 0 0.2 0.2 {}
-T {0.14 V degeneration} -217.5 255 0 0 0.2 0.2 {}
-T {0.14 V degeneration} 217.5 255 0 1 0.2 0.2 {}
 T {0.49 pF joins the emitters
 at RF, 7 ohm at 44 GHz} 22.5 82.5 0 0 0.2 0.2 {}
 T {wire loads, from the extraction
 of the drawn loop} -620 210 0 0 0.2 0.2 {}
+T {tail unit, one area draw each; four a half.
+0.31 mA each at 27 C, rising with
+QREF's rsil: +23% at 100 C} -720 375 0 0 0.2 0.2 {}
+T {keeps the unit apart for LVS; 1.6 um keeps
+the half's current with four emitters} -720 655 0 0 0.2 0.2 {}
+T {tail unit, one area draw each; four a half} 720 375 0 1 0.2 0.2 {}
+T {keeps the unit apart for LVS; 1.6 um keeps
+the half's current with four emitters} 720 655 0 1 0.2 0.2 {}
 N -780 -460 -340 -460 {}
 N -340 -460 0 -460 {}
 N 0 -460 720 -460 {}
@@ -88,12 +91,6 @@ N 520 40 400 40 {}
 N 400 40 280 40 {}
 N -240 70 -240 140 {}
 N 240 70 240 140 {}
-N -240 170 -170 170 {}
-N 240 170 170 170 {}
-N -240 200 -240 240 {}
-N 240 200 240 240 {}
-N -240 300 -240 360 {}
-N 240 300 240 360 {}
 N 720 310 720 360 {}
 N -600 310 -600 360 {}
 N -510 310 -510 360 {}
@@ -103,6 +100,42 @@ N 280 310 280 360 {}
 N 370 310 370 360 {}
 N 460 310 460 360 {}
 N 550 310 550 360 {}
+N -680 420 -680 450 {}
+N -680 510 -680 540 {}
+N -680 600 -680 640 {}
+N -680 480 -650 480 {}
+N -560 420 -560 450 {}
+N -560 510 -560 540 {}
+N -560 600 -560 640 {}
+N -560 480 -530 480 {}
+N -440 420 -440 450 {}
+N -440 510 -440 540 {}
+N -440 600 -440 640 {}
+N -440 480 -410 480 {}
+N -320 420 -320 450 {}
+N -320 510 -320 540 {}
+N -320 600 -320 640 {}
+N -320 480 -290 480 {}
+N -680 420 -320 420 {}
+N -680 640 -320 640 {}
+N 320 420 320 450 {}
+N 320 510 320 540 {}
+N 320 600 320 640 {}
+N 320 480 290 480 {}
+N 440 420 440 450 {}
+N 440 510 440 540 {}
+N 440 600 440 640 {}
+N 440 480 410 480 {}
+N 560 420 560 450 {}
+N 560 510 560 540 {}
+N 560 600 560 640 {}
+N 560 480 530 480 {}
+N 680 420 680 450 {}
+N 680 510 680 540 {}
+N 680 600 680 640 {}
+N 680 480 650 480 {}
+N 320 420 680 420 {}
+N 320 640 680 640 {}
 C {devices/iopin.sym} -780 -460 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -780 360 0 1 {name=p2 lab=vee}
 C {sg13g2_pr/rppd.sym} -340 -360 0 0 {name=RLP w=2u l=3.0u model=rppd body=vee spiceprefix=X b=0 m=1}
@@ -149,18 +182,8 @@ C {sg13g2_pr/rppd.sym} -520 70 0 0 {name=RBP w=1u l=8u model=rppd body=vee spice
 C {sg13g2_pr/rppd.sym} 520 70 0 1 {name=RBN w=1u l=8u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l29 lab=vcm_in}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l30 lab=vcm_in}
-C {sg13g2_pr/npn13G2.sym} -260 170 0 0 {name=QTP model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_wire.sym} -240 110 0 0 {name=l31 lab=tailp}
-C {devices/lab_pin.sym} -280 170 0 0 {name=l32 lab=vbn}
-C {devices/lab_pin.sym} -170 170 0 1 {name=l33 lab=vee}
-C {sg13g2_pr/rppd.sym} -240 270 0 0 {name=RETP w=4u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -240 220 0 0 {name=l34 lab=tep}
-C {sg13g2_pr/npn13G2.sym} 260 170 0 1 {name=QTN model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_wire.sym} 240 110 0 0 {name=l44 lab=tailn}
-C {devices/lab_pin.sym} 280 170 0 1 {name=l45 lab=vbn}
-C {devices/lab_pin.sym} 170 170 0 0 {name=l46 lab=vee}
-C {sg13g2_pr/rppd.sym} 240 270 0 1 {name=RETN w=4u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 240 220 0 1 {name=l47 lab=ten}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CE model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l48 lab=tailp}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l49 lab=tailn}
@@ -184,3 +207,47 @@ C {sg13g2_pr/cap_cpara.sym} 640 280 0 0 {name=W9 model=cparasitic C=10.4f spicep
 C {devices/lab_pin.sym} 640 250 0 0 {name=l43 lab=tailp}
 C {sg13g2_pr/cap_cpara.sym} 720 280 0 0 {name=W10 model=cparasitic C=10.4f spiceprefix=X}
 C {devices/lab_pin.sym} 720 250 0 0 {name=l50 lab=tailn}
+C {sg13g2_pr/npn13G2.sym} -700 480 0 0 {name=QTPA model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} -680 570 0 0 {name=RETPA w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} -680 525 0 0 {name=l100 lab=tepa}
+C {devices/lab_pin.sym} -720 480 0 0 {name=l101 lab=vbn}
+C {devices/lab_pin.sym} -650 480 0 1 {name=l102 lab=vee}
+C {sg13g2_pr/npn13G2.sym} -580 480 0 0 {name=QTPB model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} -560 570 0 0 {name=RETPB w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} -560 525 0 0 {name=l103 lab=tepb}
+C {devices/lab_pin.sym} -600 480 0 0 {name=l104 lab=vbn}
+C {devices/lab_pin.sym} -530 480 0 1 {name=l105 lab=vee}
+C {sg13g2_pr/npn13G2.sym} -460 480 0 0 {name=QTPC model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} -440 570 0 0 {name=RETPC w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} -440 525 0 0 {name=l106 lab=tepc}
+C {devices/lab_pin.sym} -480 480 0 0 {name=l107 lab=vbn}
+C {devices/lab_pin.sym} -410 480 0 1 {name=l108 lab=vee}
+C {sg13g2_pr/npn13G2.sym} -340 480 0 0 {name=QTPD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} -320 570 0 0 {name=RETPD w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} -320 525 0 0 {name=l109 lab=tepd}
+C {devices/lab_pin.sym} -360 480 0 0 {name=l110 lab=vbn}
+C {devices/lab_pin.sym} -290 480 0 1 {name=l111 lab=vee}
+C {devices/lab_pin.sym} -680 420 0 0 {name=l112 lab=tailp}
+C {devices/lab_pin.sym} -680 640 0 0 {name=l113 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 340 480 0 1 {name=QTNA model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 320 570 0 1 {name=RETNA w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} 320 525 0 0 {name=l114 lab=tena}
+C {devices/lab_pin.sym} 360 480 0 1 {name=l115 lab=vbn}
+C {devices/lab_pin.sym} 290 480 0 0 {name=l116 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 460 480 0 1 {name=QTNB model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 440 570 0 1 {name=RETNB w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} 440 525 0 0 {name=l117 lab=tenb}
+C {devices/lab_pin.sym} 480 480 0 1 {name=l118 lab=vbn}
+C {devices/lab_pin.sym} 410 480 0 0 {name=l119 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 580 480 0 1 {name=QTNC model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 560 570 0 1 {name=RETNC w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} 560 525 0 0 {name=l120 lab=tenc}
+C {devices/lab_pin.sym} 600 480 0 1 {name=l121 lab=vbn}
+C {devices/lab_pin.sym} 530 480 0 0 {name=l122 lab=vee}
+C {sg13g2_pr/npn13G2.sym} 700 480 0 1 {name=QTND model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 680 570 0 1 {name=RETND w=1u l=1.6u model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} 680 525 0 0 {name=l123 lab=tend}
+C {devices/lab_pin.sym} 720 480 0 1 {name=l124 lab=vbn}
+C {devices/lab_pin.sym} 650 480 0 0 {name=l125 lab=vee}
+C {devices/lab_pin.sym} 680 420 0 1 {name=l126 lab=tailn}
+C {devices/lab_pin.sym} 680 640 0 1 {name=l127 lab=vee}

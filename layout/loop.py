@@ -1,5 +1,6 @@
 # espmiller loop layout: mixer, TIA and level shifter as one cell
 
+import itertools
 import math
 import os
 import sys
@@ -219,10 +220,10 @@ Y_VEE = -9.0
 QUAD = [("XQ6", "outp", "qn"), ("XQ3", "outp", "qp"), ("XQ4", "outn", "qn"), ("XQ5", "outn", "qp")]
 # the left half carries inn, bn, qn, mixp, tian, midn and lon
 SIDES = {-1: dict(input="inn", lo="qn", mid="midn", cin="XCINN", rb="XRBN", clo="XCLON", rq="XRQN", rl="XRLP", pair="XQA",
-                  half="XQ2", tail="XQTN", tail_sink="XRETN",
+                  half="XQ2",
                   rc="XRCA", rf="XRFA", cf="XCFA", first="XQ1N", first_sink="XR1N", second="XQ2N", second_sink="XR2N"),
          1: dict(input="inp", lo="qp", mid="midp", cin="XCINP", rb="XRBP", clo="XCLOP", rq="XRQP", rl="XRLN", pair="XQB",
-                 half="XQ1", tail="XQTP", tail_sink="XRETP",
+                 half="XQ1",
                  rc="XRCB", rf="XRFB", cf="XCFB", first="XQ1P", first_sink="XR1P", second="XQ2P", second_sink="XR2P")}
 FEEDBACK_CAPS = all(SIDES[side]["cf"] in TIA for side in SIDES)
 if not FEEDBACK_CAPS and any(SIDES[side]["cf"] in TIA for side in SIDES):
@@ -230,14 +231,48 @@ if not FEEDBACK_CAPS and any(SIDES[side]["cf"] in TIA for side in SIDES):
 for name, collector, base in QUAD:
     if MIXER[name]["nets"][:2] != [collector, base]:
         sys.exit(f"loop.py: {name} has collector and base {MIXER[name]['nets'][:2]} in the mixer, not {collector} and {base}")
-# split tail: each input device's emitter on its own tail source, the two emitters joined by XCE
+# split tail: each input device's emitter on its own tail half, the two emitters joined by XCE. A half is k
+# npn13G2 units, each alone on its emitter net over its own resistor to vee.
 for side, names in SIDES.items():
     emitter = MIXER[names["half"]]["nets"][2]
-    if MIXER[names["tail"]]["nets"][0] != emitter or MIXER[names["tail_sink"]]["nets"][0] != MIXER[names["tail"]]["nets"][2]:
-        sys.exit(f"loop.py: {names['tail']} and {names['tail_sink']} are not the tail of {names['half']} (emitter {emitter})")
-    names["tail_net"] = emitter
+    units = sorted(name for name, params in MIXER.items() if params["model"] == "npn13G2" and params["nets"][0] == emitter)
+    if not units:
+        sys.exit(f"loop.py: no tail unit has its collector on {emitter}, the emitter of {names['half']}")
+    sinks = {}
+    for unit in units:
+        net = MIXER[unit]["nets"][2]
+        on_net = [name for name, params in MIXER.items() if name != unit and net in params["nets"]]
+        if len(on_net) != 1 or MIXER[on_net[0]]["model"] != "rppd" or sorted(MIXER[on_net[0]]["nets"][:2]) != sorted([net, "vee"]):
+            sys.exit(f"loop.py: tail unit {unit}'s emitter {net} holds {on_net}, not one rppd to vee")
+        sinks[unit] = on_net[0]
+    names["tail_net"], names["units"], names["sinks"] = emitter, units, sinks
+if len(SIDES[-1]["units"]) != len(SIDES[1]["units"]):
+    sys.exit(f"loop.py: the tail halves have {len(SIDES[-1]['units'])} and {len(SIDES[1]['units'])} units")
+TAIL_UNITS = len(SIDES[1]["units"])
+UNIT_NX = {emitters(MIXER, unit) for side in SIDES for unit in SIDES[side]["units"]}
+UNIT_SIZES = {(MIXER[sink]["w"], MIXER[sink]["l"]) for side in SIDES for sink in SIDES[side]["sinks"].values()}
+if len(UNIT_NX) != 1 or len(UNIT_SIZES) != 1:
+    sys.exit(f"loop.py: the tail units have Nx {sorted(UNIT_NX)} and resistors {sorted(UNIT_SIZES)}; the row needs one size")
+UNIT_NX = UNIT_NX.pop()
+if len({MIXER[unit]["nets"][1] for side in SIDES for unit in SIDES[side]["units"]}) != 1:
+    sys.exit("loop.py: the tail units have more than one base net")
 if sorted(MIXER["XCE"]["nets"][:2]) != sorted(SIDES[side]["tail_net"] for side in SIDES):
     sys.exit(f"loop.py: XCE joins {MIXER['XCE']['nets'][:2]}, not the two input emitters")
+
+
+def centroid_order(count):
+    """Which of 2 count slots take tailp's units: both halves centred, then equal second moments, tailp at the left end."""
+    slots = [index - (2 * count - 1) / 2 for index in range(2 * count)]
+    best = None
+    for chosen in itertools.combinations(range(2 * count), count):
+        if 0 not in chosen:
+            continue
+        rest = [index for index in range(2 * count) if index not in chosen]
+        moments = [round(abs(sum(slots[index] ** power for index in chosen) - sum(slots[index] ** power for index in rest)), 6)
+                   for power in (1, 2)]
+        if best is None or moments < best[0]:
+            best = (moments, chosen)
+    return best[1]
 
 
 def row(names, y):
@@ -305,10 +340,14 @@ def contacts(params):
     return int((micron(params, "w") - 2 * 0.07 + 0.18 + 1e-6) / 0.34)
 
 
+# a tail unit's share of its half, balanced
+UNIT_MA = CURRENT["tail_half"] / TAIL_UNITS
+
 # rppd carries 1.2 mA per um of width
-for cell, name, ma in ((MIXER, "XRETP", CURRENT["tail_half"]), (MIXER, "XRETN", CURRENT["tail_half"]), (MIXER, "XRLP", CURRENT["mixer_load"]),
-                       (TIA, "XRET", CURRENT["tia_tail"]), (TIA, "XRS", CURRENT["tia_tail"]), (TIA, "XRCA", CURRENT["tia"]),
-                       (SHIFTER, "XR1P", CURRENT["first"]), (SHIFTER, "XR2P", CURRENT["second"])):
+for cell, name, ma in ([(MIXER, sink, UNIT_MA) for side in SIDES for sink in SIDES[side]["sinks"].values()] +
+                       [(MIXER, "XRLP", CURRENT["mixer_load"]),
+                        (TIA, "XRET", CURRENT["tia_tail"]), (TIA, "XRS", CURRENT["tia_tail"]), (TIA, "XRCA", CURRENT["tia"]),
+                        (SHIFTER, "XR1P", CURRENT["first"]), (SHIFTER, "XR2P", CURRENT["second"])]):
     if cell[name]["model"] == "rppd" and micron(cell[name], "w") * 1.2 < ma:
         sys.exit(f"loop.py: {name} w={cell[name]['w']} is too narrow for {ma} mA")
 
@@ -318,22 +357,28 @@ for cell, name, ma in ((SHIFTER, "XRCONE", CURRENT["cone"]), (SHIFTER, "XRCTWO",
     if cell[name]["model"] == "rsil" and contacts(cell[name]) * 0.3 < ma:
         sys.exit(f"loop.py: {name} w={cell[name]['w']} has {contacts(cell[name])} contacts a side for {ma} mA")
 
-# tail row: the mixer's two tail halves mirrored about the axis, then the TIA tail and the TIA's reference,
-# spaced for a tie between their sinks
-WIDTH_HALF = max(npn_width(emitters(MIXER, SIDES[1]["tail"])), micron(MIXER[SIDES[1]["tail_sink"]], "w") + 3.0)
-halves = {side: Npn(side * WIDTH_HALF / 2, Y_TAIL, emitters(MIXER, SIDES[side]["tail"])) for side in SIDES}
+# tail row: the mixer's tail units in common centroid about the axis, then the TIA tail and the TIA's
+# reference, spaced for a tie between their sinks
+ORDER = centroid_order(TAIL_UNITS)
+queues = {side: list(SIDES[side]["units"]) for side in SIDES}
+unit_sides = [1 if slot in ORDER else -1 for slot in range(2 * TAIL_UNITS)]
+unit_names = [queues[side].pop(0) for side in unit_sides]
+units = row([(name, UNIT_NX) for name in unit_names], Y_TAIL)
+UNITS_RIGHT = units[-1].box.right
 WIDTH_SINK = micron(TIA["XRET"], "w") + 0.4
-x = max(halves[1].box.right, WIDTH_HALF) + 2.6 + max(npn_width(emitters(TIA, "XQT")), WIDTH_SINK) / 2
+x = UNITS_RIGHT + 2.6 + max(npn_width(emitters(TIA, "XQT")), WIDTH_SINK) / 2
 tia_tail = Npn(x, Y_TAIL, emitters(TIA, "XQT"))
 x = max(tia_tail.box.right, x + WIDTH_SINK / 2) + 2.6 + npn_width(emitters(TIA, "XQR")) / 2
 reference = Npn(x, Y_TAIL, emitters(TIA, "XQR"))
 
 rail_top = Y_VEE + RAIL / 2
 tail_sinks = []
-for device, size, ma in ((halves[-1], MIXER[SIDES[-1]["tail_sink"]], CURRENT["tail_half"]),
-                         (halves[1], MIXER[SIDES[1]["tail_sink"]], CURRENT["tail_half"]), (tia_tail, TIA["XRET"], CURRENT["tia_tail"])):
+sink_pairs = [(device, MIXER[SIDES[side]["sinks"][name]], UNIT_MA) for device, side, name in zip(units, unit_sides, unit_names)]
+for device, size, ma in sink_pairs + [(tia_tail, TIA["XRET"], CURRENT["tia_tail"])]:
     width = micron(size, "w")
-    sink = Resistor(device.x - width / 2, rail_top + 0.28, size)
+    # a long sink goes down into the rail, 0.38 um of implant clear of its device
+    y_body = min(rail_top + 0.28, device.box.bottom - 0.38 - pcell(size["model"], w=size["w"], l=size["l"], b=0).dbbox().top)
+    sink = Resistor(device.x - width / 2, y_body, size)
     pin = sink.ends[1]
     rect("Metal1", pin.left, pin.bottom, pin.right, pin.top + 0.9)
     y = pin.top + 0.45
@@ -347,10 +392,10 @@ for device, size, ma in ((halves[-1], MIXER[SIDES[-1]["tail_sink"]], CURRENT["ta
 
 # bias inputs of the tails
 # short, which leaves room for the substrate tie beside the tail
-base = halves[-1].base
-hline("Metal1", base.left - 0.6, halves[1].base.right, base.center().y, base.height())
+base = units[0].base
+hline("Metal1", base.left - 0.6, units[-1].base.right, base.center().y, base.height())
 label("Metal1", "vbn", base.left - 0.3, base.center().y)
-X_TIE = (halves[1].box.right + tia_tail.box.left) / 2
+X_TIE = (UNITS_RIGHT + tia_tail.box.left) / 2
 hline("Metal1", tia_tail.base.left, reference.base.right + 0.8, tia_tail.base.center().y, tia_tail.base.height())
 # the reference's whole current comes in at itia: its 0.24 um collector bar is strapped
 ITIA = width_for("Metal1", CURRENT["reference"], 0.8)
@@ -391,8 +436,8 @@ CE_TOP_DEPTH = BN_DEPTH - 1.15
 JOIN_DEPTH = CE_TOP_DEPTH - 0.6
 BIAS_DEPTH = min(-9.5, JOIN_DEPTH - 0.95 - max(micron(MIXER[name], "w") for name in ("XRBP", "XRBN")) / 2)
 CE_HEIGHT = micron(MIXER["XCE"], "l") + 1.2
-TAIL_TOP = max(device.box.top for device in halves.values())
-# the vcm_in bias clears R_S's top, and XCE the tail halves
+TAIL_TOP = max(device.box.top for device in units)
+# the vcm_in bias clears R_S's top, and XCE the tail units
 Y_INPUT = max(18.5, TE.y + 1.0 - BIAS_DEPTH, TAIL_TOP + 0.6 + CE_HEIGHT - CE_TOP_DEPTH)
 Y_QUAD = Y_INPUT + 9.6
 # the TIA row clears the LO caps, which are centred on the quad
@@ -408,23 +453,36 @@ if min(pair) < 2:
     sys.exit(f"loop.py: the input pair is drawn in halves and needs Nx of 2 or more, not {min(pair)}")
 inputs = row([("XQ2", (pair[0] + 1) // 2), ("XQ1", (pair[1] + 1) // 2), ("XQ1", pair[1] // 2), ("XQ2", pair[0] // 2)], Y_INPUT)
 
-# split tail. tailp: Q1's inner halves on one Metal2 bar, down the axis on Metal3 to QTP and on TopMetal1 to
-# XCE's top plate. tailn: each of Q2's outer halves down on Metal3 to XCE's bottom plate, the left one on to
-# QTN; the right half's current crosses the bottom plate.
+# split tail. tailp: Q1's inner halves on one Metal2 bar, down the axis on Metal3 to its units' bus and on
+# TopMetal1 to XCE's top plate. tailn: each of Q2's outer halves down on Metal3 to XCE's bottom plate, the left
+# one on to its units' bus; the right half's current crosses the bottom plate.
 TAIL = width_for("Metal3", CURRENT["tail_half"])
 size = MIXER["XCE"]
 ce = Mim(-micron(size, "w") / 2, Y_INPUT + CE_TOP_DEPTH - 0.6 - micron(size, "l"), size)
 if MIXER["XCE"]["nets"][0] != SIDES[1]["tail_net"]:
     sys.exit(f"loop.py: XCE's first terminal, its top plate, is drawn on {SIDES[1]['tail_net']}, not {MIXER['XCE']['nets'][0]}")
+# te rises just outside the input row, clear of XCE's top plate, and reaches R_S, beyond the tail units, on a
+# jog at R_S's top; rising at R_S it would cross the LO cap
+X_RISE = max(inputs[-1].box.right, ce.top.right + 1.64 + TIA_TAIL / 2) + 0.2
+# the ties beside XCE run down to the tail row's top and out to the gap beside the tail units
+X_INPUT_TIE = ce.box.right + 0.25
+Y_TIE_JOG = TAIL_TOP + 0.5
 rect("Metal2", inputs[1].emitter.left, inputs[1].emitter.bottom, inputs[2].emitter.right, inputs[1].emitter.top)
 via(0, Y_INPUT, "Metal2", "Metal5", 4, rows_for(CURRENT["tail_half"], 4))
 top_via(0, Y_INPUT, 2)
 vline("TopMetal1", 0, ce.top.top - 1.0, Y_INPUT + 0.82, 2.1)
-tail_taps = {side: collector_tap(halves[side], "Metal3", CURRENT["tail_half"], columns=4) for side in SIDES}
-x, y = tail_taps[1]
-vline("Metal3", 0, y - TAIL / 2, Y_INPUT + 0.3, TAIL)
-hline("Metal3", 0, x, y, TAIL)
+# the units' collectors on two Metal4 buses over the row, tailp's the lower; each unit's via stack
+# stands on its own bus
+BUS = width_for("Metal4", CURRENT["tail_half"])
+unit_taps = {side: [] for side in SIDES}
+for device, side in zip(units, unit_sides):
+    height = 1.2 if side > 0 else 1.2 + BUS + 0.5
+    unit_taps[side].append(collector_tap(device, "Metal4", UNIT_MA, height=height))
+Y_BUS = {side: unit_taps[side][0][1] for side in SIDES}
+vline("Metal3", 0, Y_BUS[1] - TAIL / 2, Y_INPUT + 0.3, TAIL)
+via(0, Y_BUS[1], "Metal3", "Metal4", 2, rows_for(CURRENT["tail_half"], 2))
 Y_JOIN = Y_INPUT + JOIN_DEPTH
+drops = {1: 0.0}
 for side, device in ((-1, inputs[0]), (1, inputs[3])):
     # outward of the base via at the device's centre
     x_drop = device.x + side * 1.2
@@ -433,11 +491,14 @@ for side, device in ((-1, inputs[0]), (1, inputs[3])):
     edge = ce.bottom.left if side < 0 else ce.bottom.right
     hline("Metal5", x_drop, edge - side * 0.5, Y_JOIN, 1.0)
     if side < 0:
-        x, y = tail_taps[side]
-        vline("Metal3", x_drop, y - TAIL / 2, Y_INPUT + 0.3, TAIL)
-        hline("Metal3", x_drop, x, y, TAIL)
+        vline("Metal3", x_drop, Y_BUS[side] - TAIL / 2, Y_INPUT + 0.3, TAIL)
+        via(x_drop, Y_BUS[side], "Metal3", "Metal4", 2, rows_for(CURRENT["tail_half"], 2))
+        drops[side] = x_drop
     else:
         vline("Metal3", x_drop, Y_JOIN - 0.3, Y_INPUT + 0.3, TAIL)
+for side in SIDES:
+    xs = [x for x, _ in unit_taps[side]] + [drops[side]]
+    hline("Metal4", min(xs) - 0.35, max(xs) + 0.35, Y_BUS[side], BUS)
 
 # quad
 quad = row([(name, emitters(MIXER, name)) for name, *_ in QUAD], Y_QUAD)
@@ -497,7 +558,7 @@ for index, device in enumerate(inputs):
 for side, names in SIDES.items():
     size = MIXER[names["rb"]]
     length = micron(size, "l")
-    bias = Resistor(side * (X_TIE + 1.21) + (0 if side < 0 else length), Y_INPUT + BIAS_DEPTH, size, turned=True)
+    bias = Resistor(side * (X_INPUT_TIE + 1.21) + (0 if side < 0 else length), Y_INPUT + BIAS_DEPTH, size, turned=True)
     inner, outer = (bias.ends[1], bias.ends[0]) if side < 0 else (bias.ends[0], bias.ends[1])
     via(inner.center().x, inner.center().y, "Metal1", "Metal2", 1, 2)
     x_stub = inner.center().x
@@ -528,8 +589,8 @@ for side, names in SIDES.items():
         x_plate = reach(y_cin - 0.6, y_cin + length + 0.6) + 0.5
         if y_cin - 0.6 < TE.y + 2.5 and y_cin + length + 0.6 > TE.y - 2.5:
             x_plate = max(x_plate, TE_REACH + 1.64 - 0.55)
-        # and from te's line, which rises past the caps at TE.x
-        x_plate = max(x_plate, TE.x + TIA_TAIL / 2 + 1.64 - 0.55)
+        # and from te's line, which rises past the caps at X_RISE
+        x_plate = max(x_plate, X_RISE + TIA_TAIL / 2 + 1.64 - 0.55)
     cin = Mim(-x_plate - 0.6 - width if side < 0 else x_plate + 0.6, y_cin, size)
     label("TopMetal1", names["input"], cin.top.center().x, cin.top.center().y)
     y_bus = Y_BN if side < 0 else Y_BP
@@ -719,7 +780,7 @@ via(width / 2 + 2.0, y_tia, "Metal4", "TopMetal1", 1, 1)
 OUTPUT_BOTTOM = min(output.top.bottom, y_tia - 0.82)
 rect("TopMetal1", output.top.left, OUTPUT_BOTTOM, width / 2 + 2.82, max(output.top.top, y_tia + 0.82))
 
-# TIA tail: te from the axis across to R_S's column and down to R_S on TopMetal1, narrow at its 15 mA/um and
+# TIA tail: te from the axis across to X_RISE, down and across to R_S on TopMetal1, narrow at its 15 mA/um and
 # far above the signal buses; the axis under the input row is XCE's
 for side in SIDES:
     emitter_tap(SIDES[side]["amplifier"], "Metal3", CURRENT["tia"], 4)
@@ -729,8 +790,9 @@ vline("Metal3", 0, y_te, Y_TIA, width_for("Metal3", CURRENT["tia_tail"]))
 via(0, y_te, "Metal3", "Metal5", 4, rows_for(CURRENT["tia_tail"], 4))
 for x, y in ((0, y_te), (TE.x, TE.y)):
     top_via(x, y, TE_CUTS)
-vline("TopMetal1", TE.x, TE.y - TIA_TAIL / 2, y_te + TIA_TAIL / 2, TIA_TAIL)
-hline("TopMetal1", 0, TE.x, y_te, TIA_TAIL)
+hline("TopMetal1", X_RISE, TE.x, TE.y, TIA_TAIL)
+vline("TopMetal1", X_RISE, TE.y - TIA_TAIL / 2, y_te + TIA_TAIL / 2, TIA_TAIL)
+hline("TopMetal1", 0, X_RISE, y_te, TIA_TAIL)
 
 # shifter's diode and collector resistors under the vcc rail, R_CONE's cone end and R_CTWO's dc end at the diode
 diode = Npn(X_DIODE, Y_TOP, emitters(SHIFTER, "XQD"))
@@ -786,15 +848,16 @@ for side in SIDES:
 # substrate ties, each on a Metal1 path to vee
 ties = []
 for side, names in SIDES.items():
-    # under the input row, down beside the mixer tail
-    ties.append([(side * X_TIE, inputs[0].box.bottom - 1.0), (side * X_TIE, Y_VEE)])
+    # under the input row, down beside XCE and the mixer tail
+    ties.append([(side * X_INPUT_TIE, inputs[0].box.bottom - 1.0), (side * X_INPUT_TIE, Y_TIE_JOG), (side * X_TIE, Y_TIE_JOG),
+                 (side * X_TIE, Y_VEE)])
     x = side * (HALF_QUAD + 0.9)
     ties.append([(x, Y_QUAD + 2.5), (x, Y_FINGER)])
     for device in (names["amplifier"], names["first"], names["second"]):
         x = device.x + side * (device.box.width() / 2 + 0.9)
         ties.append([(x, Y_TIA - 2.0), (x, Y_FINGER)])
-x_beside = (tail_sinks[1].right + tail_sinks[2].left) / 2
-for x in (-x_beside, 0, x_beside, (tail_sinks[2].right + reference.box.left) / 2):
+x_beside = (tail_sinks[-2].right + tail_sinks[-1].left) / 2
+for x in (-x_beside, 0, x_beside, (tail_sinks[-1].right + reference.box.left) / 2):
     ties.append([(x, Y_VEE + RAIL / 2 + 1.4), (x, Y_VEE)])
 ties.append([(diode.box.left - 0.9, Y_TOP + 2.0), (diode.box.left - 0.9, Y_VEE_TOP)])
 for points in ties:

@@ -19,13 +19,12 @@ at RF, 7 ohm at 44 GHz} 22.5 82.5 0 0 0.2 0.2 {}
 T {wire loads, from the extraction
 of the drawn loop} -620 210 0 0 0.2 0.2 {}
 T {tail unit, one area draw each; four a half.
-0.31 mA each at 27 C, rising with
+0.34 mA each at 27 C, rising with
 QREF's rsil: +23% at 100 C} -720 375 0 0 0.2 0.2 {}
-T {keeps the unit apart for LVS; 1.6 um keeps
-the half's current with four emitters} -720 655 0 0 0.2 0.2 {}
+T {keeps the unit apart for LVS. At 1.6 um a half carries
+7% more than the Nx=2 half over 4 x 1.4 um did} -720 655 0 0 0.2 0.2 {}
 T {tail unit, one area draw each; four a half} 720 375 0 1 0.2 0.2 {}
-T {keeps the unit apart for LVS; 1.6 um keeps
-the half's current with four emitters} 720 655 0 1 0.2 0.2 {}
+T {keeps the unit apart for LVS} 720 655 0 1 0.2 0.2 {}
 N -780 -460 -340 -460 {}
 N -340 -460 0 -460 {}
 N 0 -460 720 -460 {}

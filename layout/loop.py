@@ -30,7 +30,7 @@ TOP_VIA_MA = 1.4
 NARROW_MA = 0.36
 
 # largest DC currents over tt, slow_hot, slow_cold and fast_hot (the levels bench on the extracted loop), mA
-CURRENT = dict(tail_half=1.6, input_half=0.8, quad=0.8, mixer_load=1.8, tia=3.3, tia_tail=6.6,
+CURRENT = dict(tail_half=1.7, input_half=0.8, quad=0.8, mixer_load=1.8, tia=3.3, tia_tail=6.6,
                reference=0.75, cone=3.0, first=1.5, ctwo=4.7, second=2.4)
 
 layout = db.Layout()
@@ -466,7 +466,6 @@ if MIXER["XCE"]["nets"][0] != SIDES[1]["tail_net"]:
 X_RISE = max(inputs[-1].box.right, ce.top.right + 1.64 + TIA_TAIL / 2) + 0.2
 # the ties beside XCE run down to the tail row's top and out to the gap beside the tail units
 X_INPUT_TIE = ce.box.right + 0.25
-Y_TIE_JOG = TAIL_TOP + 0.5
 rect("Metal2", inputs[1].emitter.left, inputs[1].emitter.bottom, inputs[2].emitter.right, inputs[1].emitter.top)
 via(0, Y_INPUT, "Metal2", "Metal5", 4, rows_for(CURRENT["tail_half"], 4))
 top_via(0, Y_INPUT, 2)
@@ -479,6 +478,7 @@ for device, side in zip(units, unit_sides):
     height = 1.2 if side > 0 else 1.2 + BUS + 0.5
     unit_taps[side].append(collector_tap(device, "Metal4", UNIT_MA, height=height))
 Y_BUS = {side: unit_taps[side][0][1] for side in SIDES}
+Y_TIE_JOG = max(TAIL_TOP, max(device.collector.top for device in units) + 1.2 + BUS + 0.5) + 0.6
 vline("Metal3", 0, Y_BUS[1] - TAIL / 2, Y_INPUT + 0.3, TAIL)
 via(0, Y_BUS[1], "Metal3", "Metal4", 2, rows_for(CURRENT["tail_half"], 2))
 Y_JOIN = Y_INPUT + JOIN_DEPTH

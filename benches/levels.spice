@@ -1,7 +1,8 @@
 * levels: DC operating point of the macro, for the level tables
 
 * The loop's inner nodes and devices are named as in its flat extraction (xmixer_tailp for
-* xmixer.tailp, xmixer_xqtp for xmixer.xqtp).
+* xmixer.tailp). The tail units come back unnamed, so the tail current is read as the input
+* pair's collector current, which is the tail's less the pair's base current.
 
 .include fixture.spice
 
@@ -21,7 +22,7 @@ let vcm_in = v(xdut.vcm_in)
 let vcm_lo = v(xdut.vcm_lo)
 let vbn = v(xdut.vbn)
 let iref_port = v(iref)
-let mixer_tail_ma = 1e3 * (@q.xdut.xloop.xmixer_xqtp.qnpn13g2[ic] + @q.xdut.xloop.xmixer_xqtn.qnpn13g2[ic])
+let mixer_tail_ma = 1e3 * (@q.xdut.xloop.xmixer_xq1.qnpn13g2[ic] + @q.xdut.xloop.xmixer_xq2.qnpn13g2[ic])
 let tia_tail_ma = 1e3 * @q.xdut.xloop.xtia_xqt.qnpn13g2[ic]
 let first_follower_ma = 1e3 * @q.xdut.xloop.xshifter_xq1p.qnpn13g2[ic]
 let second_follower_ma = 1e3 * @q.xdut.xloop.xshifter_xq2p.qnpn13g2[ic]

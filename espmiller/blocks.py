@@ -15,6 +15,7 @@ PREFIX = "model_"
 COUPLING = "cap_cmim"
 HOLD = "vhold"
 QUAD_PORTS = ("lop", "lon")
+COUPLING_PORTS = ("inp", "inn") + QUAD_PORTS
 PORT_PLUS, PORT_MINUS = "outp", "outn"
 DEVICE = "npn13g2"
 SENSE = "vsense"
@@ -85,7 +86,9 @@ def renamed(text, cell):
 
 
 def coupling_caps(subcircuit):
-    caps = [element for element in subcircuit.elements if element.kind == "x" and element.model == COUPLING]
+    """The cap_cmim on the mixer's RF and LO ports; the cap between the tail halves is none of them."""
+    caps = [element for element in subcircuit.elements if element.kind == "x" and element.model == COUPLING
+            and any(node.lower() in COUPLING_PORTS for node in element.nodes[:2])]
     if len(caps) != 4:
         raise MeasurementError(f"subckt {subcircuit.name}: {len(caps)} {COUPLING}, the four coupling caps expected")
     return caps

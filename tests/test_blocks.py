@@ -21,13 +21,14 @@ def test_coupled_copy_shorts_the_four_caps(mixer):
     for name, plus, minus in (("XCLOP", "lop", "qp"), ("XCLON", "lon", "qn"), ("XCINP", "inp", "bp"),
                               ("XCINN", "inn", "bn")):
         assert f"v{name} {plus} {minus} dc 0" in text
-    assert not any("cap_cmim" in line for line in text)
+    # the cap between the tail halves is no coupling cap and stays
+    assert [line.split()[0] for line in text if "cap_cmim" in line] == ["XCE"]
 
 
 def test_held_copy_holds_the_quad_bases(mixer):
     text = lines(blocks.mixer_copy(mixer, "held", -0.5))
     assert "vhold qp qn dc -0.5" in text
-    assert sum("cap_cmim" in line for line in text) == 4
+    assert sum("cap_cmim" in line for line in text) == 5
 
 
 def test_every_copy_senses_quad_and_pair(mixer):

@@ -94,6 +94,24 @@ def coupling_caps(subcircuit):
     return caps
 
 
+def tail_caps(subcircuit):
+    """The cap_cmim between the input pair's two emitters, where the tail is split."""
+    emitters = {element.nodes[2].lower() for element in subcircuit.elements
+                if element.kind == "x" and element.model == DEVICE and element.nodes[1].lower() in input_bases(subcircuit)}
+    return [element for element in subcircuit.elements if element.kind == "x" and element.model == COUPLING
+            and {node.lower() for node in element.nodes[:2]} <= emitters]
+
+
+def input_bases(subcircuit):
+    """The input pair's base nets, as the input coupling caps reach them from inp and inn."""
+    bases = set()
+    for cap in coupling_caps(subcircuit):
+        ends = [node.lower() for node in cap.nodes[:2]]
+        if ends[0] in ("inp", "inn") or ends[1] in ("inp", "inn"):
+            bases |= {node for node in ends if node not in ("inp", "inn")}
+    return bases
+
+
 def quad_bases(subcircuit):
     """The quad's base nets, as the LO coupling caps reach them from lop and lon."""
     bases = []
@@ -140,13 +158,14 @@ def sense_mixer(netlist, subcircuit):
 
 
 def mixer_copy(text, state, hold=0.0):
-    """balanced: as drawn; coupled: each coupling cap a 0 V source; held: the quad's bases held hold V apart.
-    Every state senses the quad's and the input pair's collector currents."""
+    """balanced: as drawn; coupled: each coupling cap a 0 V source, and the cap between the tail halves too, so
+    that the pair steers at DC as it does at RF; held: the quad's bases held hold V apart. Every state senses the
+    quad's and the input pair's collector currents."""
     netlist = Netlist(renamed(text, "mixer"))
     subcircuit = netlist.subcircuits[PREFIX + "mixer"]
     sense_mixer(netlist, subcircuit)
     if state == "coupled":
-        for cap in coupling_caps(subcircuit):
+        for cap in coupling_caps(subcircuit) + tail_caps(subcircuit):
             netlist.replace(cap, f"v{cap.name} {cap.nodes[0]} {cap.nodes[1]} dc 0")
     elif state == "held":
         if HOLD in subcircuit.element_names():

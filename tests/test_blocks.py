@@ -15,14 +15,15 @@ def lines(text):
     return [line.strip() for line in text.splitlines()]
 
 
-def test_coupled_copy_shorts_the_four_caps(mixer):
+def test_coupled_copy_shorts_the_coupling_and_tail_caps(mixer):
     text = lines(blocks.mixer_copy(mixer, "coupled"))
     assert ".subckt model_mixer inp inn lop lon outp outn vbn vcm_in vcm_lo vcc vee" in text
     for name, plus, minus in (("XCLOP", "lop", "qp"), ("XCLON", "lon", "qn"), ("XCINP", "inp", "bp"),
                               ("XCINN", "inn", "bn")):
         assert f"v{name} {plus} {minus} dc 0" in text
-    # the cap between the tail halves is no coupling cap and stays
-    assert [line.split()[0] for line in text if "cap_cmim" in line] == ["XCE"]
+    # the cap between the tail halves too, so that the pair steers at DC
+    assert "vXCE tailp tailn dc 0" in text
+    assert not any("cap_cmim" in line for line in text)
 
 
 def test_held_copy_holds_the_quad_bases(mixer):

@@ -202,9 +202,9 @@ C {sg13g2_pr/cap_cpara.sym} 460 280 0 0 {name=W6 model=cparasitic C=11.1f spicep
 C {devices/lab_pin.sym} 460 250 0 0 {name=l41 lab=qn}
 C {sg13g2_pr/cap_cpara.sym} 550 280 0 0 {name=W8 model=cparasitic C=9.9f spiceprefix=X}
 C {devices/lab_pin.sym} 550 250 0 0 {name=l42 lab=bn}
-C {sg13g2_pr/cap_cpara.sym} 640 280 0 0 {name=W9 model=cparasitic C=10.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 280 0 0 {name=W9 model=cparasitic C=20.1f spiceprefix=X}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l43 lab=tailp}
-C {sg13g2_pr/cap_cpara.sym} 720 280 0 0 {name=W10 model=cparasitic C=10.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 720 280 0 0 {name=W10 model=cparasitic C=26.9f spiceprefix=X}
 C {devices/lab_pin.sym} 720 250 0 0 {name=l50 lab=tailn}
 C {sg13g2_pr/npn13G2.sym} -700 480 0 0 {name=QTPA model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} -680 570 0 0 {name=RETPA w=1u l=1.75u model=rppd body=vee spiceprefix=X b=0 m=1}

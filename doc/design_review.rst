@@ -218,12 +218,12 @@ Review of the revised plan
        fast_hot; tt and ff at -40 C oscillate near 45 and 63 GHz at 18 and 14 mV, about five
        sigma. Above 230 mVpp at 60 GHz and 260 mVpp at 56 GHz at slow_hot the same loop holds a
        2.5 to 2.8 GHz tone on the output; three attempts are in the design notes, and it is open.
-     - design-time runs (design report); pending ``large_input_lock``
+     - design-time runs (design report); pending ``spur_600mv`` and ``lock_600mv``
    * - V6
      - Every npn13G2 has the same 10% area sigma whatever its Nx, so a large quad or input pair
        buys no matching, and the slow_hot margin of 16% is eaten by the samples.
      - serious
-     - Not fixed: see the mismatch row and its attempts in the design notes.
+     - Fixed later by the split tail with four units a half (G1, G6); the mismatch row is met.
      - ``min_input_56g_mismatch``
    * - V7
      - The 1.7 ns search window judges start-up as well as sensitivity, and the seed's ``.ic``

@@ -327,8 +327,9 @@ The split tail, before it was built, went to a reviewer that was given only the 
 and the plan of the change. It built its own reduced model from the kit (input stage and quad,
 an ideal LO, no TIA), so its figures are that model's, not this circuit's. It found the pair's
 gain at fin, 3 fout and 2 fin within 1 to 2 % of the single tail's, each half still steering
-fully at 600 mVpp, no new VCE or tail VBC stress, and a kick of the emitter cap's network that
-decays. Its cases:
+fully at 600 mVpp, and no new VCE or tail VBC stress. With the split the pair's bases show a
+negative input resistance below about 40 GHz (-31 ohm a side at 28 GHz at fast_hot), and with
+the source, coupling cap and bias as given a kick of that network decays. Its cases:
 
 .. list-table::
    :header-rows: 1

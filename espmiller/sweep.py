@@ -27,6 +27,8 @@ RESULT = re.compile(r"^min_input_mvpp\s*=\s*(\S+)\s*$", re.MULTILINE)
 STEP = re.compile(r"^# step (\d+) vin=(\S+) .* (pass|fail)$", re.MULTILINE)
 SAID = re.compile(r"min_input_mvpp=([^,\s]+)")
 NO_TOP = "no passing top"
+# the search stops where a passing step's pins read more than its vin_pp
+REFUSED = re.compile(r"^sensitivity: (step \d+ passed with the pins at .*)$", re.MULTILINE)
 CLOSING = "Not a sign-off. "
 
 
@@ -34,8 +36,9 @@ CLOSING = "Not a sign-off. "
 class Point:
     corner: str
     fin_ghz: int
-    min_input_mvpp: float = None  # None: no passing top
+    min_input_mvpp: float = None  # None: no passing top, or refused
     from_ceiling: bool = False    # 200 mVpp failed, so the search bisected below 400 mVpp
+    refused: str = None           # why the search's own guard stopped it
 
 
 def point_name(corner, settings):
@@ -110,6 +113,9 @@ def read_point(folder, said, corner, fin_ghz, settings=None):
     if "exited with" in said and NO_TOP in text and [passed for _, passed in steps] == [False] * 3 and [vin for vin, _ in steps[1:]] == [
             TOP_MVPP, CEILING_MVPP]:
         return Point(corner, fin_ghz, None)
+    refused = REFUSED.findall(text)
+    if "exited with" in said and refused:
+        return Point(corner, fin_ghz, None, refused=refused[-1])
     raise no_result(log, text, where)
 
 
@@ -138,6 +144,8 @@ def collect_model(folder, output, corners=CORNERS, frequencies=FREQUENCIES_GHZ):
 
 
 def cell(point):
+    if point.refused:
+        return "pins"
     if point.min_input_mvpp is None:
         return "none"
     return f"{point.min_input_mvpp:.0f}" + (" *" if point.from_ceiling else "")
@@ -178,6 +186,10 @@ def table(points, run, corners=CORNERS, model_points=None, model_run=None):
     ]
     if model_points:
         lines.append("The model bisects from 5 mVpp to 200, or to 400 where 200 fails; none: it divides at neither.")
+    refused = [point for point in points if point.refused]
+    if refused:
+        lines.append("pins: no figure; the search stopped because a passing step's pins read more than its vin_pp ("
+                     + "; ".join(f"{point.corner} at {point.fin_ghz} GHz: {point.refused}" for point in refused) + ").")
     lines.append("")
     return "\n".join(lines)
 
@@ -197,7 +209,7 @@ def figure(points, run, path, corners=CORNERS, model_points=None):
                           marker="o", markersize=3, label=corner)
         # side by side where several corners have none
         shift = 0.7 * (index - (len(corners) - 1) / 2)
-        missing = [point.fin_ghz + shift for point in mine if point.min_input_mvpp is None]
+        missing = [point.fin_ghz + shift for point in mine if point.min_input_mvpp is None and not point.refused]
         if missing:
             axes.plot(missing, [CEILING_MVPP] * len(missing), linestyle="none", marker="x", color=line.get_color())
         modelled = sorted((point for point in model_points or [] if point.corner == corner and
@@ -309,6 +321,10 @@ def main(argv=None):
         return 1
 
     print(text)
+    refused = [point for point in points if point.refused]
+    if refused:
+        print(f"sweep: {len(refused)} points without a figure, marked pins in the table", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -93,3 +93,18 @@ def test_run_name():
     assert sweep.run_name(output, "commit abc1234") == "make sweep, schematic of bias, tia, commit abc1234"
     with pytest.raises(MeasurementError, match="0 closing lines"):
         sweep.run_name("sensitivity tt fin=56g: min_input_mvpp=84.219\n", "commit abc1234")
+
+
+REFUSED = """# step 1 vin=10 pins=8.6 ratio=nan swing=nan fail
+# step 2 vin=200 pins=170.1 ratio=2 swing=700 pass
+sensitivity: step 5 passed with the pins at 33.88 mVpp, more than vin_pp = 33.75 mVpp
+"""
+
+
+def test_refused_by_the_pins_guard_has_no_figure(tmp_path):
+    result = point(tmp_path, REFUSED, "the command of bench sensitivity exited with 1: sensitivity: step 5 passed")
+    assert result.min_input_mvpp is None
+    assert result.refused.startswith("step 5 passed with the pins at 33.88 mVpp")
+    assert sweep.cell(result) == "pins"
+    text = sweep.table([result], "run", corners=("tt",))
+    assert "pins: no figure" in text and "tt at 56 GHz: step 5 passed" in text

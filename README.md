@@ -25,7 +25,7 @@ schematic.
 ## Results
 
 The datasheet is `doc/datasheet.rst`. Its figures come from `signoff run signoff/espmiller.toml`
-at commit 715e8cd, with the loop extracted from its layout and the bias and buffer schematic
+in `.ci/run` on a clean clone of commit 5a3b591, with the loop extracted from its layout and the bias and buffer schematic
 ("model": `espmiller/model.py` on its block benches):
 
 | Figure | Limit | tt | Worst corner |
@@ -38,27 +38,28 @@ at commit 715e8cd, with the loop extracted from its layout and the bias and buff
 | minimum input, input pair forced to 3 sigma (own row) | 150 mVpp | 51.6 mVpp | 119.8 mVpp (slow_hot) |
 | minimum input, tail forced to 3 sigma of the printed offset (own row) | 150 mVpp | 60.5 mVpp | 134.7 mVpp (slow_hot) |
 | sigma of the printed input offset, 20 samples (own row) | 0.45 mV | 0.30 mV | 0.40 mV (fast_hot) |
-| minimum input at 56 GHz, model | within 20 % at tt | 49.8 mVpp (3.3 % low) | 118.7 mVpp (slow_hot) |
+| minimum input at 56 GHz, model | within 20 % at tt | 49.2 mVpp (4.6 % low) | 117.7 mVpp (slow_hot) |
 | output swing into the next stage, 44 to 60 GHz | 300 mVpp | 765 mVpp | 407 mVpp (slow_hot, 60 GHz) |
-| output swing at 56 GHz, model (own row) | 300 mVpp | 904 mVpp | 451 mVpp (slow_hot) |
+| output swing at 56 GHz, model (own row) | 300 mVpp | 918 mVpp | 455 mVpp (slow_hot) |
 | output cycles to 90% of swing | 40 | 2.3 | 4.3 (slow_hot) |
 | VCE max at 3.465 V | 1.6 V | 1.43 V | 1.46 V (slow_cold) |
 | VBC max at slow_cold, 3.135 V (own row) | 0.3 V | | 0.298 V |
-| ratio at 600 mVpp, 44 to 60 GHz (own row) | 1.99 to 2.01 | 2.000 | 2.0017 (slow_hot, 60 GHz) |
-| lock at 600 mVpp: ratio within 0.001 of 2 (own row) | 1.999 to 2.001 | 2.000 | 2.0017 (slow_hot, 60 GHz), missed |
-| largest tone off the odd harmonics at 600 mVpp (own row) | -30 dBc | -50.0 dBc | -3.1 dBc (slow_hot, 60 GHz), missed |
+| ratio at 600 mVpp, 44 to 60 GHz (own row) | 1.99 to 2.01 | 2.000 | 2.0006 (slow_hot, 60 GHz) |
+| lock at 600 mVpp: ratio within 0.001 of 2 (own row) | 1.999 to 2.001 | 2.000 | 2.0006 (slow_hot, 60 GHz) |
+| largest tone off the odd harmonics at 600 mVpp (own row) | -30 dBc | -49.7 dBc | -3.0 dBc (slow_hot, 60 GHz), missed |
 | VCE max at 3.465 V, 600 mVpp (own row) | 1.6 V | 1.52 V | 1.55 V (fast_hot) |
 | supply current, 3.3 V, 27 C | 24 mA | 19.4 mA | tt only |
 | TIA phase margin | 45 deg | 98 deg | 96 deg (fast_hot) |
-| jitter, model estimate from `.noise` (stretch) | 50 fs | 34 fs | 73 fs (slow_hot), missed |
+| jitter, model estimate from `.noise` (stretch) | 50 fs | 34 fs | 72 fs (slow_hot), missed |
 
-That run ended SIGNOFF FAIL: it read the pending list from before it, where the mismatch row,
-now met, still stood and the lock row at 600 mVpp was not yet listed. The present list holds
-exactly the rows that failed there. Every row of the specification is met. The drawn loop alone (`signoff run
-signoff/loop.toml`) passes DRC, LVS, extraction and its row, and its layout fault is caught;
-both circuit faults are caught, one of them by the model's swing row. What is still open, with
-its figures, is in `signoff/pending`: lock and a 2 GHz tone at 600 mVpp at slow_hot, forward
-base-collector bias at the ff corner crossings, and the spread of the V-curve over corners.
+That run ended SIGNOFF FAIL on one item: the pending row of `lock_600mv`, which the earlier
+run at commit 715e8cd missed with 2.0017, had nothing failing under it (the next-stage load's
+tail wire loads had changed in between), and the row was removed. Every row of the
+specification is met. The drawn loop alone (`signoff run signoff/loop.toml`) passes DRC, LVS,
+extraction and its row, and its layout fault is caught; both circuit faults are caught, one of
+them by the model's swing row. What is still open, with its figures, is in `signoff/pending`: a
+2 GHz tone at 600 mVpp at slow_hot, forward base-collector bias at the ff corner crossings, and
+the spread of the V-curve over corners.
 
 The design report is `doc/design.rst`, the reviews of the plan and of the landed divider
 `doc/design_review.rst`, and the failures met on the way `doc/design_notes.rst`.

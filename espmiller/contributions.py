@@ -9,9 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from espmiller.measure import MeasurementError
-from espmiller.pair import NPN
 from espmiller.netlist import Netlist
-from espmiller.pair import PLACES, input_sides, tail_side
+from espmiller.pair import NPN, PLACES, input_sides, tail_side
 from espmiller.post import input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
 from espmiller.sensitivity import operating_offset, report, search
@@ -27,9 +26,8 @@ AREA_SIGMA = 0.1
 
 @dataclass
 class Base:
-    """One side of a pair (or one device), given by instance-name patterns; a source in series with each base."""
+    """One side of a pair, given by instance-name patterns; a source in series with each base."""
     devices: tuple
-    pair: bool = True
 
 
 @dataclass
@@ -159,7 +157,7 @@ def force(netlist, name, sigmas, celsius):
         return force_side(netlist, name, sigmas * base_sigma_v(len(devices), celsius))
     if isinstance(group, Base):
         count = len(matching(netlist, group.devices, NPN))
-        volts = sigmas * base_sigma_v(count, celsius, group.pair)
+        volts = sigmas * base_sigma_v(count, celsius)
         devices = force_base(netlist, group.devices, volts)
         return f"{name}: {1e3 * volts:+.4g} mV at the bases of {', '.join(devices)}"
     relative = sigmas * group.sigma_pct * math.sqrt(2) / 100

@@ -311,8 +311,11 @@ sigma already self-oscillates.
      - The V-curve's minimum spreads from at or below 30 GHz (slow_hot) to 42 to 48 GHz
        (fast_hot); centring slow_hot alone pushes fast_hot's low edge off the band.
      - serious
-     - Not changed in this revision: the split tail removes the mismatch cost that made
-       slow_hot's margin too small, and the spread itself stays as it was.
+     - Not narrowed. The split tail removes the mismatch cost that made slow_hot's margin too
+       small. Setting the corners' parts to typical one at a time puts the spread on
+       resistance against HBT capacitance and on temperature; a defined TIA reference, devices
+       nearer peak-fT density and a larger quad each moved every corner's curve together
+       (design notes). A tuned load was not tried.
      - ``make sweep``; pending ``corner_spread``
    * - G6
      - The kit draws one area factor per npn13G2 instance whatever its Nx, and the printed
@@ -360,9 +363,10 @@ the source, coupling cap and bias as given a kick of that network decays. Its ca
        0.32 V forward in the reviewer's model (0.22 V at 200 mVpp), over the design's own
        0.3 V bound; the single tail does the same.
      - minor
-     - Not a row of the specification, which holds VBC nowhere; recorded by a design-time run
-       of ``stress`` at slow_cold and 600 mVpp.
-     - design report, Safe operation
+     - Not a row of the specification, which holds VBC nowhere. A design-time run of
+       ``stress`` at slow_cold and 600 mVpp on the split tail gives the input pair 0.26 V; the
+       TIA pair reaches 0.38 V there (pending ``crossings``, the same excess swing).
+     - design report, rows at 600 mVpp
    * - T4
      - A ratio of 1.99 to 2.01 over 5 ns passes an output that runs free 0.3 % off fin/2, and a
        beat closer than the window's resolution shows no tone.

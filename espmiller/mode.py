@@ -4,7 +4,6 @@ sigmas of the kit's draw (SIGNOFF_SIGMAS). With the pair steered the quad passes
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -12,7 +11,7 @@ from espmiller.contributions import base_sigma_v, force_base
 from espmiller.measure import MeasurementError, run_ngspice
 from espmiller.netlist import Netlist, node_name
 from espmiller.pair import PLACES, input_base, on_base, tail_side
-from espmiller.post import input_file, signoff_folder
+from espmiller.post import bench_files, print_figures, read_template
 from espmiller.probes import DECK, LOG_FILE, fill, place_in_deck
 from espmiller.waveform import column, read_table
 
@@ -99,11 +98,7 @@ def main(argv=None):
         return 1
 
     try:
-        template_path = Path(argv[0])
-        if not template_path.is_file():
-            raise MeasurementError(f"{template_path}: no such deck template")
-        template = template_path.read_text()
-        benches = template_path.resolve().parent
+        template, benches = read_template(argv[0])
         temperature, sigmas = os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_SIGMAS")
         if temperature is None or sigmas is None:
             raise MeasurementError("SIGNOFF_TEMP and SIGNOFF_SIGMAS must be set")
@@ -112,8 +107,7 @@ def main(argv=None):
         if tail not in ("0", "1", "0.0", "1.0"):
             raise MeasurementError(f"SIGNOFF_TAIL = {tail}: 0 or 1")
         tail = float(tail) == 1
-        folder = signoff_folder()
-        header, netlist_path = input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST")
+        folder, header, netlist_path = bench_files()
 
         place, netlist, path, ports = choose(netlist_path.read_text(errors="replace"), template, folder, header,
                                              netlist_path, benches)
@@ -139,8 +133,7 @@ def main(argv=None):
 
     print(f"# {'tail under the first side' if tail else 'input pair'} forced {1e3 * volts:+.4g} mV in {path}")
     print(f"input_offset_forced_mv = {1e3 * volts:.6g}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -529,7 +529,7 @@ def main(argv=None):
     import sys
 
     from espmiller.blocks import measure
-    from espmiller.post import input_file, input_frequency, signoff_folder
+    from espmiller.post import bench_files, input_frequency, print_figures
 
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -539,14 +539,13 @@ def main(argv=None):
           " cells with wire loads from the extraction")
     print(f"# jitter_fs is an estimate from .noise ({NOISE_BAND}), since ngspice has no periodic noise analysis")
     try:
-        blocks = measure(signoff_folder(), argv[0], input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST"),
-                         input_frequency())
+        folder, header, netlist = bench_files()
+        blocks = measure(folder, argv[0], header, netlist, input_frequency())
         values = figures(blocks)
     except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from espmiller.measure import MeasurementError
 from espmiller.netlist import Netlist, instances, node_name, splice
 from espmiller.operating import OPERATING
-from espmiller.post import input_file, input_frequency, signoff_folder
+from espmiller.post import deck_template, input_file, input_frequency, signoff_folder
 from espmiller.search import SearchError
 from espmiller.sensitivity import fill, report, search
 
@@ -103,17 +103,16 @@ def main(argv=None):
         return 1
 
     try:
-        if not arguments.template.is_file():
-            raise MeasurementError(f"{arguments.template}: no such deck template")
+        template = deck_template(arguments.template)
         folder = signoff_folder()
         header = input_file("SIGNOFF_HEADER")
         fin = input_frequency()
-        text, (path, base, resistor) = forced_netlist(arguments.template, folder, header,
+        text, (path, base, resistor) = forced_netlist(template, folder, header,
                                                       input_file("SIGNOFF_NETLIST"), fin, arguments.offset_mv / 1e3)
         copy = folder / NETLIST_COPY
         copy.write_text(text)
         print(f"# {arguments.offset_mv:g} mV in series with {path}.{resistor}, raising {path}.{base}", flush=True)
-        result, offset = search(arguments.template, folder, header, copy, fin)
+        result, offset = search(template, folder, header, copy, fin)
         if offset is None:
             raise MeasurementError("the deck printed no input_offset")
     except (MeasurementError, SearchError, OSError) as error:

@@ -5,14 +5,13 @@ zeroes only the first such NaN in a process: a later operating point of the same
 singular matrices (design notes, Self-heating NaN, traced)."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from espmiller.measure import MeasurementError, run_ngspice
 from espmiller.netlist import splice
-from espmiller.post import input_file, input_frequency, signoff_folder, spice_number
+from espmiller.post import bench_files, deck_template, input_frequency, positive_setting, spice_number
 from espmiller.stress import npn_terminals
 
 DECK = "deck.sp"
@@ -208,13 +207,7 @@ def fill(template, values):
 
 def input_amplitude():
     """vin_pp from SIGNOFF_VIN_PP, in V."""
-    text = os.environ.get("SIGNOFF_VIN_PP")
-    if not text:
-        raise MeasurementError("SIGNOFF_VIN_PP is not set: the row must give vin_pp")
-    value = spice_number(text)
-    if not value > 0:
-        raise MeasurementError(f"SIGNOFF_VIN_PP = {text} is not a positive amplitude")
-    return value
+    return positive_setting("SIGNOFF_VIN_PP", "amplitude", ": the row must give vin_pp")
 
 
 def run(template, folder, header, netlist, fin, vin_pp):
@@ -235,11 +228,7 @@ def main(argv=None):
         print("usage: python3 -m espmiller.operating TEMPLATE", file=sys.stderr)
         return 1
     try:
-        template = Path(argv[0])
-        if not template.is_file():
-            raise MeasurementError(f"{template}: no such deck template")
-        run(template, signoff_folder(), input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST"),
-            input_frequency(), input_amplitude())
+        run(deck_template(argv[0]), *bench_files(), input_frequency(), input_amplitude())
     except (MeasurementError, OSError) as error:
         print(f"operating: {error}", file=sys.stderr)
         return 1

@@ -44,22 +44,31 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
+def setting(variable, hint=""):
+    """The text of a variable that signoff sets; hint follows "is not set" in the error."""
+    text = os.environ.get(variable)
+    if not text:
+        raise MeasurementError(f"{variable} is not set{hint}")
+    return text
+
+
+def positive_setting(variable, what, hint=""):
+    """A positive SPICE number from the environment."""
+    text = setting(variable, hint)
+    value = spice_number(text)
+    if not value > 0:
+        raise MeasurementError(f"{variable} = {text} is not a positive {what}")
+    return value
+
+
 def input_frequency():
     """The input frequency from SIGNOFF_FIN, in Hz."""
-    text = os.environ.get("SIGNOFF_FIN")
-    if not text:
-        raise MeasurementError("SIGNOFF_FIN is not set")
-    fin = spice_number(text)
-    if fin <= 0:
-        raise MeasurementError(f"SIGNOFF_FIN = {text} is not a positive frequency")
-    return fin
+    return positive_setting("SIGNOFF_FIN", "frequency")
 
 
 def input_file(variable):
     """A file that signoff names in the environment, such as SIGNOFF_NETLIST."""
-    text = os.environ.get(variable)
-    if not text:
-        raise MeasurementError(f"{variable} is not set")
+    text = setting(variable)
     path = Path(text).resolve()
     if not path.is_file():
         raise MeasurementError(f"{variable} = {text}: no such file")
@@ -67,10 +76,32 @@ def input_file(variable):
 
 
 def signoff_folder():
-    text = os.environ.get("SIGNOFF_DIR")
-    if not text:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    return Path(text)
+    return Path(setting("SIGNOFF_DIR"))
+
+
+def bench_files():
+    """The run folder, header and netlist that signoff gives a bench command."""
+    return signoff_folder(), input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST")
+
+
+def deck_template(name):
+    """A deck template named on a bench command's line."""
+    path = Path(name)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such deck template")
+    return path
+
+
+def read_template(name):
+    """A deck template's text and the folder that {benches} names."""
+    path = deck_template(name)
+    return path.read_text(), path.resolve().parent
+
+
+def print_figures(figures):
+    """One "name = value" line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def read_log(path):
@@ -179,8 +210,7 @@ def main(argv=None):
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

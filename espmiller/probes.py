@@ -1,6 +1,5 @@
 """Phase margin of the TIA's shunt-feedback loop, with its two 0 V probes put into a copy of the netlist."""
 
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -8,7 +7,7 @@ from pathlib import Path
 
 from espmiller.measure import MeasurementError, run_ngspice
 from espmiller.netlist import Netlist, instances, node_name, splice
-from espmiller.post import input_file
+from espmiller.post import bench_files, print_figures, read_template
 
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
@@ -157,16 +156,8 @@ def main(argv=None):
         return 1
 
     try:
-        template_path = Path(argv[0])
-        if not template_path.is_file():
-            raise MeasurementError(f"{template_path}: no such deck template")
-        template = template_path.read_text()
-        benches = template_path.resolve().parent
-        text = os.environ.get("SIGNOFF_DIR")
-        if not text:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        folder = Path(text)
-        header, netlist_path = input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST")
+        template, benches = read_template(argv[0])
+        folder, header, netlist_path = bench_files()
 
         netlist, path, ports, probes = choose(netlist_path.read_text(errors="replace"), template, folder, header,
                                               netlist_path, benches)
@@ -188,8 +179,7 @@ def main(argv=None):
     for probe in probes:
         others = f"; left in place: {', '.join(probe.others)}" if probe.others else ""
         print(f"# probe {probe.source} in {path}: {', '.join(probe.moved)} moved from {probe.input}{others}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -8,8 +8,8 @@ from pathlib import Path
 from espmiller.measure import MeasurementError, NoOutput, pin_swing_mvpp, ratio, run_ngspice, swing_mvpp
 from espmiller.operating import FIRST_LOG, OPERATING, prepare, split
 from espmiller.pair import collector_currents
-from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, input_file, input_frequency, output,
-                            signoff_folder, spice_number)
+from espmiller.post import (INN, INP, LOG_FILE, RATIO_CYCLES, WAVE_FILE, WINDOW_CYCLES, bench_files, deck_template,
+                            input_frequency, output, spice_number)
 from espmiller.search import SearchError, bisect, passes
 from espmiller.waveform import column, read_table
 
@@ -158,11 +158,7 @@ def main(argv=None):
         return 1
 
     try:
-        template = Path(argv[0])
-        if not template.is_file():
-            raise MeasurementError(f"{template}: no such deck template")
-        arguments = (template, signoff_folder(), input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST"),
-                     input_frequency())
+        arguments = (deck_template(argv[0]), *bench_files(), input_frequency())
         if only_offset:
             print(f"input_offset_mv = {1e3 * operating_offset(*arguments):.6g}")
             return 0

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from espmiller.measure import MeasurementError, check_log
+from espmiller.post import signoff_folder
 from espmiller.waveform import read_raw
 
 TRANSISTOR = "npn13g2"
@@ -197,9 +198,7 @@ def main(argv=None):
         return 1
 
     try:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = signoff_folder()
         log = folder / "run.log"
         if not log.is_file():
             raise MeasurementError(f"{log}: no such file")

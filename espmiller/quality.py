@@ -6,7 +6,7 @@ from pathlib import Path
 
 from espmiller.measure import MeasurementError
 from espmiller.sweep import CONFIG, CORNERS, generator_arguments, printed_line, read_run, run_name, run_signoff
-from espmiller.temperature import ERROR, NOT_DIVIDING, Failed, attempt, divides, read_figures
+from espmiller.temperature import ERROR, NOT_DIVIDING, Failed, attempt, divides, finish, read_figures
 
 BENCH = "divide"
 FREQUENCIES_GHZ = (44, 56, 60)
@@ -88,10 +88,7 @@ def main(argv=None):
         print(f"quality: {error}", file=sys.stderr)
         return 1
 
-    print(text)
-    for message in errors(points):
-        print(f"quality: {message}", file=sys.stderr)
-    return 1 if errors(points) else 0
+    return finish("quality", text, errors(points))
 
 
 if __name__ == "__main__":

@@ -46,6 +46,14 @@ def errors(points):
     return [value.message for pair in points.values() for value in pair if isinstance(value, Failed)]
 
 
+def finish(program, text, messages):
+    """The table printed, then each failed run's message; any failed run fails the target."""
+    print(text)
+    for message in messages:
+        print(f"{program}: {message}", file=sys.stderr)
+    return 1 if messages else 0
+
+
 def read_figures(folder, said, corner, settings, names):
     """One run's figures from its command log, checked against what signoff printed for it."""
     where = point_name(corner, settings)
@@ -220,10 +228,7 @@ def main(argv=None):
         print(f"temperature: {error}", file=sys.stderr)
         return 1
 
-    print(text)
-    for message in errors(points):
-        print(f"temperature: {message}", file=sys.stderr)
-    return 1 if errors(points) else 0
+    return finish("temperature", text, errors(points))
 
 
 if __name__ == "__main__":

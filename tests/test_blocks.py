@@ -93,21 +93,21 @@ def test_component_of_a_short_record_fails():
         blocks.component(time, np.cos(2 * np.pi * 28e9 * time), 28e9, 10)
 
 
-def bench_writing(name, text):
-    """A stand-in for the ngspice run that leaves one file, or none."""
+def bench_writing(monkeypatch, name, text):
+    """Stands in for the ngspice run, leaving one file or none, and for the cells' copies."""
     def simulate(folder, template, values, cells):
         folder.mkdir(parents=True, exist_ok=True)
         if text is not None:
             (folder / name).write_text(text)
         return ""
-    return simulate
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    monkeypatch.setattr(blocks, "cell_copies", lambda *arguments: "")
 
 
 @pytest.mark.parametrize("text", [None, "", "frequency quad_real\n1e9 oops\n2e9 3\n",
                                   "time quad_real quad_imaginary output_real output_imaginary buffer_gain\n"])
 def test_missing_or_garbled_loop_output_fails(tmp_path, monkeypatch, text):
-    monkeypatch.setattr(blocks, "simulate", bench_writing("loop.txt", text))
-    monkeypatch.setattr(blocks, "cell_copies", lambda *arguments: "")
+    bench_writing(monkeypatch, "loop.txt", text)
     with pytest.raises(MeasurementError):
         blocks.loop_response(tmp_path, "", "h", "n")
 
@@ -115,15 +115,13 @@ def test_missing_or_garbled_loop_output_fails(tmp_path, monkeypatch, text):
 @pytest.mark.parametrize("text", [None, "frequency onoise_spectrum\n1e4 1e-9\n", "frequency onoise_spectrum\n"
                                   "1e4 1e-9\n1e5 -1e-9\n1e6 1e-9\n"])
 def test_missing_or_garbled_noise_output_fails(tmp_path, monkeypatch, text):
-    monkeypatch.setattr(blocks, "simulate", bench_writing("noise.txt", text))
-    monkeypatch.setattr(blocks, "cell_copies", lambda *arguments: "")
+    bench_writing(monkeypatch, "noise.txt", text)
     with pytest.raises(MeasurementError):
         blocks.output_noise(tmp_path, "", "h", "n")
 
 
 def test_missing_transfer_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "simulate", bench_writing("quad.txt", "v-sweep output_current\n-0.3 -1e-3\n"))
-    monkeypatch.setattr(blocks, "cell_copies", lambda *arguments: "")
+    bench_writing(monkeypatch, "quad.txt", "v-sweep output_current\n-0.3 -1e-3\n")
     with pytest.raises(MeasurementError):
         blocks.transfers(tmp_path, "", "h", "n")
 

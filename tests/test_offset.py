@@ -1,7 +1,5 @@
-import os
 import shutil
 import subprocess
-import sys
 
 import pytest
 
@@ -95,25 +93,13 @@ def test_bases_move_by_the_offset(tmp_path, cases):
 
 
 @pytest.fixture
-def bench(tmp_path, cases, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    simulator = tools / "ngspice"
-    simulator.write_text(SIMULATOR.replace("{python}", sys.executable))
-    simulator.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-
+def bench(tmp_path, cases, monkeypatch, fake_simulator, signoff_run):
+    fake_simulator(SIMULATOR)
     benches = tmp_path / "benches"
     benches.mkdir()
     (benches / "sensitivity.spice").write_text(TEMPLATE)
     shutil.copy(cases / "mixer_fixture.spice", benches / "fixture.spice")
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "header.spice").write_text("* corner header\n")
-    shutil.copy(cases / "mixer_input.spice", run / "cells.spice")
-    monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(run / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
+    run = signoff_run((cases / "mixer_input.spice").read_text())
     monkeypatch.setenv("SIGNOFF_FIN", "56g")
     return benches / "sensitivity.spice", run
 

@@ -12,9 +12,7 @@ TEMPLATE = Path(__file__).parents[1] / "benches" / "tia_loop.spice"
 
 
 def probed(cases, name, place):
-    netlist = Netlist((cases / name).read_text())
-    placed = probes.insert_probes(netlist, place)
-    return netlist.text().splitlines(), placed
+    return probed_text((cases / name).read_text(), place)
 
 
 def probed_text(text, place):
@@ -93,18 +91,12 @@ def test_figures_garbled(log, message):
 
 
 @pytest.fixture
-def bench(tmp_path, cases, monkeypatch):
+def bench(tmp_path, cases, signoff_run):
     benches = tmp_path / "benches"
     benches.mkdir()
     shutil.copy(TEMPLATE, benches / "tia_loop.spice")
     shutil.copy(cases / "tia_ideal_fixture.spice", benches / "fixture.spice")
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "header.spice").write_text("* corner header\n")
-    shutil.copy(cases / "tia_ideal.spice", run / "cells.spice")
-    monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(run / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
+    run = signoff_run((cases / "tia_ideal.spice").read_text())
     return benches / "tia_loop.spice", run
 
 

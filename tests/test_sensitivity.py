@@ -1,6 +1,4 @@
-import os
 import re
-import sys
 
 import pytest
 
@@ -49,23 +47,11 @@ np.savetxt("wave.txt", np.column_stack([time, outp, outn, inp, inn]), fmt="%.9e"
 
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    simulator = tools / "ngspice"
-    simulator.write_text(SIMULATOR.replace("{python}", sys.executable).replace("{threshold}", "0.073"))
-    simulator.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "header.spice").write_text("* corner header\n")
-    (run / "cells.spice").write_text("* cells\n")
+def bench(tmp_path, monkeypatch, fake_simulator, signoff_run):
+    fake_simulator(SIMULATOR.replace("{threshold}", "0.073"))
+    run = signoff_run("* cells\n")
     template = tmp_path / "sensitivity.sp"
     template.write_text(TEMPLATE)
-    monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(run / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_FIN", "56g")
     return template, run
 

@@ -315,7 +315,8 @@ sigma already self-oscillates.
        small. Setting the corners' parts to typical one at a time puts the spread on
        resistance against HBT capacitance and on temperature; a defined TIA reference, devices
        nearer peak-fT density and a larger quad each moved every corner's curve together
-       (design notes). A tuned load was not tried.
+       (design notes). An ideal series LC across the TIA outputs, in scratch, moved them all
+       up as well; a drawn inductor has no model in the kit.
      - ``make sweep``; pending ``corner_spread``
    * - G6
      - The kit draws one area factor per npn13G2 instance whatever its Nx, and the printed

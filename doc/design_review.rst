@@ -293,7 +293,7 @@ sigma already self-oscillates.
      - With the split tail the pair's offset no longer steers the quad; the mode's return at
        three sigma is printed by the offset-mode bench before and after.
      - ``offset_mode`` bench at every corner (design report); ``divides_600mv``,
-       ``spur_600mv``
+       ``spur_600mv``; pending ``tone_200mv``, the same mode at 200 mVpp, slow_hot, 56 GHz
    * - G3
      - The bench's driver cannot make more than 500 mVpp: its second tail current goes
        negative with the fixed 5 mA.

@@ -56,9 +56,9 @@ That run ended SIGNOFF OPEN: every row of the specification is met, and the one 
 fails, the project's own `spur_600mv`, is on the pending list. The drawn loop alone (`signoff
 run signoff/loop.toml`) passes DRC, LVS, extraction and its row, and its layout fault is caught;
 both circuit faults are caught, one of them by the model's swing row. What is still open, with
-its figures and the attempts made, is in `signoff/pending`: a 2 GHz tone at 600 mVpp at
-slow_hot, forward base-collector bias at the ff corner crossings, and the spread of the V-curve
-over corners.
+its figures and the attempts made, is in `signoff/pending`: a 2 GHz tone at slow_hot, at 600
+mVpp and at 200 mVpp and 56 GHz; forward base-collector bias at the ff corner crossings; and the
+spread of the V-curve over corners.
 
 The design report is `doc/design.rst`, the reviews of the plan and of the landed divider
 `doc/design_review.rst`, and the failures met on the way `doc/design_notes.rst`.

@@ -326,6 +326,12 @@ sigma already self-oscillates.
        the pair into unit instances was tried and not kept (design notes); the split tail
        takes the pair's draw out of the DC currents instead.
      - ``make contributions``; ``input_offset_sigma`` (20 samples, every corner)
+   * - G7
+     - With vcc up and no iref the beta helper reaches 1.80 V VCE at -40 C. Softer driver edges
+       put two of 120 slow_hot mismatch samples over 150 mVpp.
+     - serious (use)
+     - Stated in the datasheet.
+     - scratch runs; design notes
 
 The split tail, before it was built, went to a reviewer that was given only the specification
 and the plan of the change. It built its own reduced model from the kit (input stage and quad,

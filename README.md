@@ -42,7 +42,7 @@ in `.ci/run` on a clean clone of commit b66d87c (the same figures as at commit 5
 | output swing into the next stage, 44 to 60 GHz | 300 mVpp | 765 mVpp | 407 mVpp (slow_hot, 60 GHz) |
 | output swing at 56 GHz, model (own row) | 300 mVpp | 918 mVpp | 455 mVpp (slow_hot) |
 | output cycles to 90% of swing | 40 | 2.3 | 4.3 (slow_hot) |
-| VCE max at 3.465 V | 1.6 V | 1.43 V | 1.46 V (slow_cold) |
+| VCE max at 3.465 V, with the reference current flowing | 1.6 V | 1.43 V | 1.46 V (slow_cold) |
 | VBC max at slow_cold, 3.135 V (own row) | 0.3 V | | 0.298 V |
 | ratio at 600 mVpp, 44 to 60 GHz (own row) | 1.99 to 2.01 | 2.000 | 2.0006 (slow_hot, 60 GHz) |
 | lock at 600 mVpp: ratio within 0.001 of 2 (own row) | 1.999 to 2.001 | 2.000 | 2.0006 (slow_hot, 60 GHz) |
